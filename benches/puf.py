@@ -115,7 +115,7 @@ def deck(header, netlist, word, vdd, vddd, options):
     out += [f"cl_{name} {name} 0 10f" for name in ["resp", "overflow"] + [f"count{b}" for b in range(9)]]
 
     probes = (["v(clk)"] + [f"v(xdut.n{k})" for k in range(8)]
-              + ["v(xdut.tap0)", "v(resp)", "v(overflow)"]
+              + ["v(xdut.lapclk)", "v(resp)", "v(overflow)"]
               + [f"v(count{b})" for b in range(9)]
               + ["v(xdut.halt)", "v(xdut.smp)", "v(xdut.rst)", "i(vdda)", "i(vddd)"])
     out += ["", "* " + "=" * 76, "* Analysis", "* " + "=" * 76,
@@ -129,7 +129,7 @@ def deck(header, netlist, word, vdd, vddd, options):
 def rename(wave):
     """Probe names onto the names that the measurement expects."""
     mapping = {f"v(xdut.n{k})": f"v(n{k})" for k in range(8)}
-    mapping.update({"v(xdut.tap0)": "v(lapclk)", "v(xdut.halt)": "v(halt)",
+    mapping.update({"v(xdut.lapclk)": "v(lapclk)", "v(xdut.halt)": "v(halt)",
                     "v(xdut.smp)": "v(smp)", "v(xdut.rst)": "v(rst)"})
     return {mapping.get(name, name): values for name, values in wave.items()}
 

@@ -38,13 +38,13 @@ xarray n0 n1 n2 n3 n4 n5 n6 n7 vbn
 + chal chal chal chal chal chal chal chal chal chal chal chal
 + ev ev ev ev ev4 ev ev ev vdda 0 delay_array
 xinject n0 n1 n2 n3 n4 n5 n6 n7 rst rstb rst4 vdda 0 edge_injector
-xtaps n0 n1 n2 n3 n4 n5 n6 n7 vbn tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
+xtaps n0 n1 n2 n3 n4 n5 n6 n7 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 lapclk
 + vdda 0 tap_buffer
 xsample tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 smp q0 q1 q2 q3 q4 q5 q6 q7
 + vdda 0 collapse_sampler
 
 * Counter clock pins, about ten flop clock inputs
-clap tap0 0 20f
+clap lapclk 0 43f
 
 * ============================================================================
 * Analysis

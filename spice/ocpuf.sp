@@ -22,16 +22,16 @@ xarray n0 n1 n2 n3 n4 n5 n6 n7 vbn
 xinject n0 n1 n2 n3 n4 n5 n6 n7 rst rstb rst4 vdda vssa edge_injector
 
 * Taps and sampler
-xtaps n0 n1 n2 n3 n4 n5 n6 n7 vbn tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 vdda vssa tap_buffer
+xtaps n0 n1 n2 n3 n4 n5 n6 n7 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 lapclk vdda vssa tap_buffer
 xsample tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 smp q0 q1 q2 q3 q4 q5 q6 q7 vdda vssa collapse_sampler
 
 * Logic
-xlogic tap0 smp clr en thresh0 thresh1 thresh2 thresh3 thresh4 thresh5 thresh6 thresh7 thresh8
+xlogic lapclk smp clr en thresh0 thresh1 thresh2 thresh3 thresh4 thresh5 thresh6 thresh7 thresh8
 + q0 q1 q2 q3 q4 q5 q6 q7 halt resp overflow count0 count1 count2 count3 count4 count5 count6 count7 count8 vddd vssd lap_counter
 
 * Wire estimate
 cw_vbn  vbn  vssa 60f
-cw_lap  tap0 vssa 15f
+cw_lap  lapclk vssa 15f
 cw_smp  smp  vssa 20f
 cw_halt halt vssa 10f
 .ends ocpuf
