@@ -8,7 +8,8 @@ OCPUF design review
 The plan of the macro was read by reviewers who had only the specification and
 the plan, and each fault below was shown with a failing case worked through by
 hand. A second set of cases came from a later reading of the plan and the
-specification. The table gives each case, its severity, the fix or the reason
+specification, and a third from a review of the revision after the first cut,
+with its netlists and measured figures. The table gives each case, its severity, the fix or the reason
 for none, and the test or run that covers it. Figures quoted here are from the
 runs named in the README's results table.
 
@@ -144,3 +145,69 @@ The following table lists the cases of the second reading.
        selected cells' mismatch draws from the run's seed and no delay
        measured in that run.
      - Agreement row, pending.
+
+4 Review of the revision
+========================
+
+The revision after the first cut was read with the first cut's netlists and
+figures. The following table lists its faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R11
+     - A replica tap cell has its own mismatch draw, so at ss_cold its tf can
+       differ from that of the cell that stage 1 selects by as much as the
+       last lap's margin, and LAPCLK misses a lap.
+     - Serious
+     - Every node drives one identical first inverter. Each sampled tap
+       takes two inverters, so it keeps the node's polarity. LAPCLK branches
+       from the first inverter of n1 through two more and rises on the falls
+       of n1, which the reference counts.
+     - Function row at every corner, 4 seeds of 4 challenges.
+   * - R12
+     - A co-simulated counter has no minimum pulse width and sees a lighter
+       clock net, so it counts the runt LAPCLK of ss_cold that the real
+       flip-flops missed.
+     - Serious
+     - LAPCLK keeps the load of the counter's clock pins. The measurement
+       counts as an error every LAPCLK pulse at the counter narrower than
+       the kit's minimum pulse width at the corner or peaking between 0.2
+       and 0.8 of VDD. The standard cells keep a transistor-level bench at
+       every corner, run from a seed that collapses at ss_cold.
+     - Unit tests of the pulse check with a runt and a narrow pulse; the
+       gates_function row at every corner.
+   * - R13
+     - The previous stage's footer acts through the input slope, so the own
+       footer's share is capped near 0.79, and 24 draws decide the figure by
+       chance.
+     - Serious
+     - The stage bench prints the own share and the share of both footers
+       over at least 60 draws at every corner. delay_cell is re-sized.
+     - Rows footer_share (own, tt) and footer_share_both (every corner).
+   * - R14
+     - Extra wire on one node shifts every cell of its stage equally, so a
+       spread within a stage cannot see it, while every dT moves by 70 to
+       115 ps.
+     - Serious
+     - The balance row of the drawn array takes the largest systematic dT
+       over all challenges from the 64 extracted cells, at most 40 ps at
+       every corner. Dummy cells close the array.
+     - Balance row of the delay array's configuration, which waits for the
+       layout and is listed in signoff/pending.
+   * - R15
+     - Replacing the standard cells by replica slices leaves about 8 CPU
+       minutes a seed, and the 20 whole-macro seed runs alone take about
+       170 CPU minutes.
+     - Serious
+     - Inverter taps, the counter co-simulated in Icarus, and the solver and
+       saved nodes timed on one seed at tt and ss_cold. CI aims at 150 CPU
+       minutes and must stay under 200.
+     - ci_cpu_minutes printed by the CI run and recorded in the README with
+       the CPU time of one puf seed.
