@@ -30,7 +30,7 @@ SIM_RUN     := $(BUILD)/sim
 export PDK_ROOT
 
 .DELETE_ON_ERROR:
-.PHONY: synth netlist logic-check logic-test test clean
+.PHONY: synth netlist logic-check logic-test test clean crossings
 
 # ----------------------------------------------------------------------------
 # Synthesis
@@ -90,6 +90,17 @@ logic-test: $(GATES)
 	$(VVP) -n $(SIM_RUN)/gate.vvp > $(SIM_RUN)/gate.log; cat $(SIM_RUN)/gate.log
 	@grep -qx 'failures = 0' $(SIM_RUN)/gate.log && grep -qx 'unknown_outputs = 0' $(SIM_RUN)/gate.log \
 	  || { echo "logic-test: gate-level testbench failed"; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Crossing corners, outside CI
+# ----------------------------------------------------------------------------
+
+# Each block's shortest bench once at the crossings of the specification's
+# ranges; writes doc/crossings.rst. CROSSING_BENCHES narrows the set.
+CROSSING_BENCHES ?= ring startup stage gates
+
+crossings:
+	$(PYTHON) scripts/crossings.py --jobs 2 --benches $(CROSSING_BENCHES)
 
 # ----------------------------------------------------------------------------
 # Python tests

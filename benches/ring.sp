@@ -12,8 +12,9 @@
 * Parameters
 * ============================================================================
 .param vdd     = 1.2
-.param t_fall  = 50n
-.param t_stop  = 600n
+.param t_en    = 1n
+.param t_fall  = 3u
+.param t_stop  = 3.55u
 
 * ============================================================================
 * Sources
@@ -21,7 +22,9 @@
 vdda  vdda_pin 0 {vdd}
 rdda  vdda_pin vdda 2
 cdda  vdda 0 200p
-venp  en_pin   0 {vdd}
+* The bias has more than one operating point with EN high, so EN starts low
+* and the bias settles from its own start-up before CLK falls.
+venp  en_pin   0 pwl(0 0 {t_en} 0 {t_en + 1n} {vdd})
 ren   en_pin   en 1k
 vclkp clk_pin  0 pwl(0 {vdd} {t_fall} {vdd} {t_fall + 1n} 0)
 rclk  clk_pin  clk 200
@@ -55,8 +58,13 @@ set wr_singlescale
 set wr_vecnames
 option method=gear
 save v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) v(vbn)
-tran 100p 600n
-meas tran vbn_v find v(vbn) at=45n
+* A tight trtol keeps the 0.5 ns step cap from coarsening the edges while the
+* ring rests.
+* Rows start 50 ns before CLK falls, and measure.ring counts the release from
+* the first row.
+option trtol=1
+tran 100p 3.55u 2.95u 0.5n
+meas tran vbn_v find v(vbn) at=2.99u
 wrdata ring.txt v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7)
 .endc
 .end

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# stage.py               One ring stage over many mismatch draws
+# stage.py               Ring stages over many mismatch draws
 # ============================================================================
 
 import os
@@ -12,118 +12,334 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
 
-from measure.waveform import WaveformError      # noqa: E402
-
-DRAWS   = 24
+CHAINS  = 6             # chains run side by side in one deck
+LENGTH  = 12            # stages a chain: drive, measured, load
 MINUTES = 10
 LEVELS  = ["spice/ring_stage.sp", "spice/tap_buffer.sp"]
 OSDI    = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
-FOOTER  = "@n.xdut.xc0.xmf.nsg13_lv_nmos[delvto]"
 
-# Edges of the input pulse, after the bias has settled at the operating point
-T_RISE  = 20e-9
-T_FALL  = 45e-9
-T_STOP  = 70e-9
+# Input pulse, launched from the operating point
+T_RISE  = 3e-9
+WIDTH   = 12e-9
+EDGE    = 0.5e-9
+PER_STAGE = 2.8e-9      # time a chain is given for each stage, slowest corner
+T_TAIL  = 2e-9
+
+# Devices whose threshold draw is read, path of challenge 0
+FOOTER  = "xc0.xmf"
+SWITCH  = "xc0.xmn"
+LOAD_P  = "xc0.xmp"
+GATES   = ["xmux.xl0.xn", "xmux.xl0.xp", "xmux.xm0.xn", "xmux.xm0.xp",
+           "xmux.xr0.xn", "xmux.xr0.xp"]
 
 
 class BenchError(Exception):
     pass
 
 
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def measured():
+    """(chain, stage) of every stage whose delays are used."""
+    return [(chain, stage) for chain in range(CHAINS) for stage in range(2, LENGTH)]
+
+
+def node(chain, index):
+    return f"c{chain}n{index}"
+
+
+def stage_name(chain, stage):
+    return f"xs{chain}_{stage}"
+
+
+def probe(chain, stage, device):
+    kind = "pmos" if device.endswith("p") else "nmos"
+    return f"@n.{stage_name(chain, stage)}.{device}.nsg13_lv_{kind}[delvto]"
+
+
+def probes():
+    names = []
+    for chain in range(CHAINS):
+        names.append(probe(chain, 1, FOOTER))
+        for stage in range(2, LENGTH):
+            names += [probe(chain, stage, device)
+                      for device in [FOOTER, SWITCH, LOAD_P] + GATES]
+    return names
+
+
+def stop_time():
+    return T_RISE + WIDTH + LENGTH * PER_STAGE + T_TAIL
+
+
 def deck(header, netlist, vdd):
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    lines = ["* One ring stage between two others, challenge 0", "",
+    half = vdd / 2
+    pulse = (f"pwl(0 0 {T_RISE:.4g} 0 {T_RISE + EDGE:.4g} {vdd} "
+             f"{T_RISE + WIDTH:.4g} {vdd} {T_RISE + WIDTH + EDGE:.4g} 0)")
+    lines = [f"* Ring stages in {CHAINS} chains of {LENGTH}, challenge 0", "",
              f".include {header}", f".include {netlist}"]
     lines += [f".include {ROOT / level}" for level in LEVELS]
     lines += [
         "",
         f"vdda vdda 0 {vdd}",
         f"ven  en   0 {vdd}",
-        f"vin  in_pin 0 pwl(0 0 {T_RISE} 0 {T_RISE + 1e-9} {vdd} {T_FALL} {vdd} {T_FALL + 1e-9} 0)",
-        "rin  in_pin in 200",
-        "vlow low 0 0",
-        f"vev  ev 0 {vdd}",
+        f"vrsb rstb 0 {vdd}",
+        f"vev  ev   0 {vdd}",
+        "vlow low  0 0",
+        f"vin  in_pin 0 {pulse}",
         "xbias en vbn vdda 0 ctat_bias",
-        "xdrive in n1 vbn low low low ev vdda 0 ring_stage",
-        "xdut   n1 n2 vbn low low low ev vdda 0 ring_stage",
-        "xload  n2 n3 vbn low low low ev vdda 0 ring_stage",
-        "xtap1  n1 a1 t1 vdda 0 tap_pair",
-        "xtap2  n2 a2 t2 vdda 0 tap_pair",
-        ".control",
-        "set num_threads=1",
-        "option method=gear trtol=1",
-        "save v(n1) v(n2)",
-        f"tran 0.1n {T_STOP} 0 0.5n",
-        f"meas tran t1r when v(n1)={vdd / 2} rise=1",
-        f"meas tran t2f when v(n2)={vdd / 2} fall=1",
-        f"meas tran t1f when v(n1)={vdd / 2} fall=1",
-        f"meas tran t2r when v(n2)={vdd / 2} rise=1",
-        f"print {FOOTER}",
-        ".endc", ".end"]
+    ]
+
+    # Chains
+    loaded = []
+    for chain in range(CHAINS):
+        lines.append(f"rin{chain} in_pin {node(chain, 0)} 200")
+        for stage in range(1, LENGTH + 1):
+            lines.append(f"{stage_name(chain, stage)} {node(chain, stage - 1)} "
+                         f"{node(chain, stage)} vbn low low low ev vdda 0 ring_stage")
+            lines.append(f"xtap{chain}_{stage} {node(chain, stage)} "
+                         f"a{chain}_{stage} t{chain}_{stage} vdda 0 tap_pair")
+        loaded += [node(chain, stage) for stage in range(1, LENGTH)]
+
+    # Reset devices of the ring, all off
+    for group in range(len(loaded) // 8):
+        nodes = " ".join(loaded[8 * group:8 * group + 8])
+        lines.append(f"xinj{group} {nodes} low rstb low vdda 0 edge_injector")
+
+    # Analysis
+    lines += [".control", "set num_threads=1", "option method=gear",
+              "save " + " ".join(f"v({node(chain, index)})" for chain in range(CHAINS)
+                                 for index in range(LENGTH))]
+    lines.append(f"tran 0.05n {stop_time():.4g} 0 0.25n")
+    for chain in range(CHAINS):
+        for index in range(LENGTH):
+            for edge in ["rise", "fall"]:
+                lines.append(f"meas tran {edge[0]}{chain}_{index} "
+                             f"when v({node(chain, index)})={half:.6g} {edge}=1")
+    lines += [f"print {name}" for name in probes()]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def value(name, text):
-    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", text, re.M)
-    if len(found) != 1:
-        raise BenchError(f"expected one value of {name}, found {len(found)}")
-    return float(found[0])
+def typical_header(text):
+    """The typical corner's header, with the seed and mismatch of the given one."""
+    rules = [
+        (r"(cornerMOS[lh]v\.lib mos_)[a-z]+(_mismatch)$", r"\1tt\2"),
+        (r"(cornerRES\.lib res_)[a-z]+(_mismatch)$", r"\1typ\2"),
+        (r"(cornerCAP\.lib cap_)[a-z]+(_mismatch)$", r"\1typ\2"),
+        (r"(cornerHBT\.lib hbt_)[a-z]+(_mismatch)$", r"\1typ\2"),
+        (r"(cornerDIO\.lib dio_)\w+$", r"\1tt"),
+        (r"^\.temp .*$", ".temp 27"),
+        (r"^\.param vdd=.*$", ".param vdd=1.2"),
+        (r"^\.param vddd=.*$", ".param vddd=1.2"),
+    ]
+    lines = text.splitlines()
+    for pattern, replacement in rules:
+        hits = [i for i, line in enumerate(lines) if re.search(pattern, line)]
+        if not hits:
+            raise BenchError(f"header has no line matching {pattern}")
+        for i in hits:
+            lines[i] = re.sub(pattern, replacement, lines[i])
+    if not any(line.startswith(".option seed=") for line in lines):
+        raise BenchError("header carries no seed")
+    return "\n".join(lines) + "\n"
 
 
-def draw(folder, header_text, seed, vdd):
-    """tf and tr of the selected cell and its footer's threshold draw."""
+# ----------------------------------------------------------------------------
+# Run and read
+# ----------------------------------------------------------------------------
+
+def simulate(folder, header_text, netlist, vdd):
+    folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     osdi = Path(pdk, "ihp-sg13g2/libs.tech/ngspice/osdi")
     (folder / ".spiceinit").write_text("".join(f"osdi '{osdi / name}'\n" for name in OSDI))
-    header = re.sub(r"^\.option seed=\d+", f".option seed={seed}", header_text, flags=re.M)
-    if header == header_text and f".option seed={seed}" not in header_text:
-        raise BenchError("the header carries no seed to replace")
-    (folder / "header.spice").write_text(header)
-    (folder / "stage.sp").write_text(deck(folder / "header.spice", os.environ["SIGNOFF_NETLIST"], vdd))
-    done = subprocess.run(["ngspice", "-b", "stage.sp"], cwd=folder, capture_output=True, text=True,
-                          timeout=MINUTES * 60)
+    (folder / "header.spice").write_text(header_text)
+    (folder / "stage.sp").write_text(deck(folder / "header.spice", netlist, vdd))
+    done = subprocess.run(["ngspice", "-b", "stage.sp"], cwd=folder, capture_output=True,
+                          text=True, timeout=MINUTES * 60)
     log = done.stdout + done.stderr
     (folder / "ngspice.log").write_text(log)
+    if re.search(r"measure .* out of interval", log):
+        raise BenchError(f"an edge never reached the end of a chain in {folder}")
     if done.returncode != 0 or re.search(r"(?i)\berror\b|timestep too small", log):
         raise BenchError(f"ngspice failed in {folder}")
-    tf = value("t2f", log) - value("t1r", log)
-    tr = value("t2r", log) - value("t1f", log)
-    return tf, tr, value(FOOTER, log)
+    return log
 
+
+def values(log, names):
+    """{name: value} of lines 'name = value' in an ngspice log, one each."""
+    found = {}
+    for line in log.splitlines():
+        match = re.match(r"^\s*(\S+)\s*=\s*(\S+)", line)
+        if match and match.group(1).lower() in names:
+            found.setdefault(match.group(1).lower(), []).append(match.group(2))
+    table = {}
+    for name in names:
+        text = found.get(name, [])
+        if len(text) != 1:
+            raise BenchError(f"expected one value of {name}, found {len(text)}")
+        try:
+            table[name] = float(text[0])
+        except ValueError:
+            raise BenchError(f"{name} = {text[0]} is not a number") from None
+    return table
+
+
+def read(log):
+    """Edge times of every node and threshold draws of every probe."""
+    edges = [f"{edge}{chain}_{index}" for chain in range(CHAINS)
+             for index in range(LENGTH) for edge in "rf"]
+    draws = [name.lower() for name in probes()]
+    return values(log, edges), values(log, draws)
+
+
+def delays(edges, chain, stage):
+    """tf and tr of a stage from the edges of its input and output nodes.
+
+    Stages alternate between falling first and rising first, so each edge
+    pair is checked for order as well.
+    """
+    before, after = stage - 1, stage
+    tf = edges[f"f{chain}_{after}"] - edges[f"r{chain}_{before}"]
+    tr = edges[f"r{chain}_{after}"] - edges[f"f{chain}_{before}"]
+    if tf <= 0 or tr <= 0:
+        raise BenchError(f"stage {stage} of chain {chain}: an output edge comes "
+                         f"before its input edge (tf {tf:.3g}, tr {tr:.3g})")
+    return tf, tr
+
+
+def table(log):
+    """Rows of tf, tr and draws (V) of every measured stage."""
+    edges, draws = read(log)
+    rows = []
+    for chain, stage in measured():
+        tf, tr = delays(edges, chain, stage)
+        own = [draws[probe(chain, stage, device).lower()]
+               for device in [FOOTER, SWITCH, LOAD_P] + GATES]
+        previous = draws[probe(chain, stage - 1, FOOTER).lower()]
+        rows.append([tf, tr, own[0], previous] + own[1:])
+    return np.array(rows)
+
+
+# ----------------------------------------------------------------------------
+# Statistics
+# ----------------------------------------------------------------------------
+
+def share(y, *columns):
+    """Share of the variance of y that a linear fit on the columns explains.
+
+    Adjusted for the number of columns, so that a regressor of pure noise
+    scores near zero rather than near p / n.
+    """
+    y = np.asarray(y, dtype=float)
+    count = len(y)
+    if count < len(columns) + 3:
+        raise BenchError(f"{count} draws are too few for {len(columns)} regressors")
+    if y.var() == 0:
+        raise BenchError("the delays do not vary between draws")
+    design = np.column_stack([np.ones(count)] + [np.asarray(c, dtype=float) for c in columns])
+    fit, *_ = np.linalg.lstsq(design, y, rcond=None)
+    residual = y - design @ fit
+    return 1 - (residual.var() / (count - len(columns) - 1)) / (y.var() / (count - 1))
+
+
+def pairs():
+    """Disjoint pairs of draws from different chains, as row indices."""
+    rows = {key: row for row, key in enumerate(measured())}
+    return [(rows[(chain, stage)], rows[(chain + 1, stage)])
+            for chain in range(0, CHAINS - 1, 2) for stage in range(2, LENGTH)]
+
+
+def sign_changes(skew, skew_typical, couples):
+    """Pairs whose difference of tf - tr changes sign between the two runs."""
+    skew = np.asarray(skew)
+    skew_typical = np.asarray(skew_typical)
+    if skew.shape != skew_typical.shape:
+        raise BenchError("the corner and typical runs have different draws")
+    first, second = np.array(couples).T
+    corner = np.sign(skew[first] - skew[second])
+    typical = np.sign(skew_typical[first] - skew_typical[second])
+    if not (corner.all() and typical.all()):
+        raise BenchError("a pair of draws has exactly equal skews")
+    return int(np.sum(corner != typical))
+
+
+def figures(rows):
+    tf, tr, footer, previous = rows[:, 0], rows[:, 1], rows[:, 2], rows[:, 3]
+    switch, load_p, gates = rows[:, 4], rows[:, 5], rows[:, 6:]
+    skew = tf - tr
+
+    # Gates, switch and PMOS scored beyond both footers. Scored alone, the gates
+    # pick up their chance correlation with the footer draws, which is as large
+    # as their real share in 60 draws.
+    both = share(skew, footer, previous)
+    gate_n, gate_p = gates[:, 0::2].sum(axis=1), gates[:, 1::2].sum(axis=1)
+    return {
+        "tf_ns":               tf.mean() * 1e9,
+        "tr_ns":               tr.mean() * 1e9,
+        "tf_sigma_pct":        100 * tf.std(ddof=1) / tf.mean(),
+        "skew_sigma_ns":       skew.std(ddof=1) * 1e9,
+        "footer_share":        share(skew, footer),
+        "footer_share_both":   both,
+        "tg_share":            share(skew, footer, previous, gate_n, gate_p) - both,
+        "switch_share":        share(skew, footer, previous, switch) - both,
+        "pmos_share":          share(skew, footer, previous, load_p) - both,
+        "footer_dvt_mean_mv":  footer.mean() * 1e3,
+        "footer_dvt_sigma_mv": footer.std(ddof=1) * 1e3,
+        "draws":               len(rows),
+    }
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
 
 def main():
-    for name in ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_SEED"]:
+    for name in ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
+                 "SIGNOFF_CORNER"]:
         if name not in os.environ:
             raise BenchError(f"{name} is not set")
     work = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = os.environ["SIGNOFF_CORNER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
     header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    if "_mismatch" not in header_text:
+        raise BenchError("the header carries no mismatch libraries")
 
-    # Draws of this sample, apart from those of every other sample
-    base = 1000 * int(os.environ["SIGNOFF_SEED"])
-    rows = np.array([draw(work / f"draw_{k}", header_text, base + k, vdd) for k in range(DRAWS)])
-    tf, tr, footer = rows.T
-    skew = tf - tr
+    # The corner and, away from typical, the same draws at typical
+    runs = {corner: (header_text, vdd)}
+    if corner != "tt":
+        runs["tt"] = (typical_header(header_text), 1.2)
+    logs = {name: simulate(work / name, text, netlist, level)
+            for name, (text, level) in runs.items()}
+    rows = {name: table(log) for name, log in logs.items()}
 
-    # Share of the variance of tf - tr that the footer's threshold explains
-    fit = np.polyfit(footer, skew, 1)
-    residual = skew - np.polyval(fit, footer)
-    share = 1 - residual.var() / skew.var()
+    result = figures(rows[corner])
+    if corner != "tt":
+        drawn = rows[corner][:, 2:]
+        if not np.array_equal(drawn, rows["tt"][:, 2:]):
+            worst = np.abs(drawn - rows["tt"][:, 2:]).max() * 1e3
+            raise BenchError(f"the typical run drew other mismatch ({worst:.3g} mV apart)")
+        skew = rows[corner][:, 0] - rows[corner][:, 1]
+        skew_typical = rows["tt"][:, 0] - rows["tt"][:, 1]
+        result["sign_changes"] = sign_changes(skew, skew_typical, pairs())
+        result["sign_pairs"] = len(pairs())
+        result["skew_correlation"] = np.corrcoef(skew, skew_typical)[0, 1]
 
-    print(f"tf_ns = {tf.mean() * 1e9:.4g}")
-    print(f"tr_ns = {tr.mean() * 1e9:.4g}")
-    print(f"tf_sigma_pct = {100 * tf.std(ddof=1) / tf.mean():.4g}")
-    print(f"skew_sigma_ns = {skew.std(ddof=1) * 1e9:.4g}")
-    print(f"footer_share = {share:.4g}")
-    print(f"footer_ns_per_mv = {fit[0] * 1e9 / 1e3:.4g}")
+    np.savetxt(work / "draws.csv", rows[corner], delimiter=",", fmt="%.6e",
+               header="tf,tr,footer,previous_footer,switch,pmos," + ",".join(GATES))
+    for name, number in result.items():
+        print(f"{name} = {number:.4g}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, WaveformError, subprocess.TimeoutExpired) as error:
+    except (BenchError, subprocess.TimeoutExpired) as error:
         print(f"stage bench failed: {error}", file=sys.stderr)
         sys.exit(1)

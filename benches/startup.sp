@@ -41,82 +41,76 @@ ren   en_pin    en 1k
 * t_en = 2 us in the EN run (EN leaves 0 V).
 xbias en vbn vdda 0 ctat_bias
 
-* Footers of 64 ring cells, 8 taps and the phase generator
+* Footers on VBN: 64 ring cells and the three cells of phase_gen
 * Their drains sit on VSSA, where a ring foot node rests between edges, so the
 * load is gate capacitance only and ibias_ua is the block's own current.
-xf01 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf02 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf03 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf04 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf05 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf06 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf07 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf08 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf09 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf10 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf11 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf12 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf13 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf14 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf15 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf16 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf17 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf18 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf19 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf20 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf21 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf22 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf23 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf24 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf25 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf26 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf27 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf28 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf29 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf30 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf31 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf32 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf33 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf34 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf35 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf36 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf37 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf38 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf39 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf40 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf41 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf42 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf43 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf44 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf45 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf46 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf47 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf48 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf49 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf50 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf51 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf52 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf53 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf54 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf55 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf56 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf57 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf58 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf59 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf60 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf61 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf62 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf63 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf64 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf65 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf66 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf67 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf68 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf69 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf70 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf71 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf72 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
-xf73 0 vbn 0 0 sg13_lv_nmos w=4u l=0.35u ng=2
+xf001 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf002 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf003 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf004 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf005 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf006 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf007 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf008 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf009 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf010 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf011 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf012 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf013 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf014 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf015 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf016 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf017 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf018 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf019 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf020 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf021 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf022 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf023 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf024 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf025 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf026 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf027 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf028 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf029 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf030 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf031 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf032 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf033 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf034 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf035 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf036 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf037 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf038 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf039 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf040 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf041 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf042 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf043 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf044 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf045 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf046 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf047 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf048 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf049 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf050 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf051 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf052 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf053 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf054 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf055 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf056 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf057 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf058 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf059 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf060 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf061 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf062 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf063 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf064 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf065 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf066 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
+xf067 0 vbn 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=2
 
 * Wire estimate
 cwire vbn 0 200f

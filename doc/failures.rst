@@ -117,4 +117,128 @@ directly, while the selected ring cell drives its node through three
 transmission gates, which are slowest at ss_cold, and the node's gate
 capacitance is smaller there than the fixed capacitor. The planned fix is a
 replica of the gate path and a gate load in each tap slice, and two more
-inverters before LAPCLK. Not done yet.
+inverters before LAPCLK. The taps were changed instead: every node now drives
+one identical inverter, the sampled taps take two inverters from the node,
+and LAPCLK branches from the first inverter of n1, so it follows the falls of
+n1 that the reference counts and carries no mismatch draw of its own.
+
+12 Footer share after the first re-sizing
+=========================================
+
+With one stage measured over 60 draws in chains of twelve stages, the first
+cut's cell gave an own share of 0.75 at tt and 0.55 at ss_cold. Five sizings
+were tried, with own and both-footer shares at tt and ss_cold as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - tt own / both
+     - ss_cold own / both
+   * - 1
+     - Footer 2.8/0.25 um
+     - 0.80 / 0.80
+     - 0.64 / 0.84
+   * - 2
+     - Footer 2/0.18 um
+     - 0.87 / 0.87 (tf 2.67 ns, over budget)
+     - 0.66 / 0.87
+   * - 3
+     - Footer 2.4/0.2 um, PMOS 0.6 um, gates 0.7 um
+     - 0.80 / 0.82
+     - 0.66 / 0.86
+   * - 4
+     - Footer 2.4/0.2 um, MN 0.5 um
+     - 0.88 / 0.885 (tf 2.77 ns)
+     - 0.655 / 0.89 (lap about 24 ns)
+   * - 5
+     - Attempt 4 with the bias output mirror at seven units
+     - 0.853 / 0.871
+     - 0.649 / 0.879
+
+A smaller PMOS tied tr to the previous footer and was put back. The smaller
+footer shares less charge with the output, so tf grew past its budget until
+the bias current was raised by a seventh. Attempt 5 stands. At ff_hot both
+footers together explain 0.775 and 0.810 in two samples, so that row stays
+open. About 16% of the variance there follows no threshold draw.
+
+13 A chain of stages lost its pulse
+===================================
+
+In chains of seventeen stages an 8 ns pulse died at ss_cold, and narrowed
+pulses raised the sigma of tf - tr from 0.18 to 0.40 ns through charge left by
+the previous edge. Chains of twelve stages and a 12 ns pulse fixed it, and the
+bench names a chain whose edge never arrives.
+
+14 Gate share by chance correlation
+===================================
+
+Regressed alone, the six gates of a path explained 11 to 13% of the variance
+at ss_cold. With the footers' mismatch off they explain none, so the figure
+came from chance correlation with the footer draws. tg_share is now the share
+that the gates add beyond both footers.
+
+15 Ring bench at the wrong bias
+===============================
+
+With EN high from the start, the operating point of ctat_bias landed on
+different solutions with the netlist text (VBN 0.358, 0.429 or 0.438 V at
+tt). The first cut's ring figures were taken at 0.358 V, while the bias
+settles to 0.429 V from EN, and at the settled bias the old late release gave
+a skew of -0.205 ns at tt. EN now rises at the start of the ring bench and
+the ring is released 3 us later, after the bias has settled.
+
+16 Late release timed by a MIM capacitor
+========================================
+
+The stage 4 release lagged by a cap_cmim against a starved cell, so the
+passive corner moved the skew (0.31 ns with ff devices and wcs passives). The
+release now comes from replicas of the ring: a released falling node and a
+released rising node, each through a select path into a ring-node load, and
+one ring-like stage after each. Two averaging nodes release stage 0 at the
+mean of R and R + tf and stage 4 at the mean of F and F + tr, so the lag is
+F - R - (tf - tr)/2 from replica delays. Three attempts gave the skews below
+(ns, ring bench at settled bias).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - ss_cold
+     - ff_hot
+   * - MIM late release
+     - -0.205
+     - +0.164
+     - not run
+   * - Averaging nodes, first sizing
+     - +0.26
+     - +0.31
+     - -0.13
+   * - Averaging nodes with weaker footers
+     - -0.004
+     - +0.193
+     - -0.19
+
+In the first sizing an averaging node crossed mid-rail on one branch alone.
+The replica delays themselves predict the skew within 0.02 ns, so the rest of
+the error is in the averaging nodes. The launch_skew and nominal_no_collapse
+rows stay open.
+
+17 Whole-macro runs stop on the time step
+=========================================
+
+With the lap counter as standard cells, 3 of 4 runs at ss_cold stopped with
+'timestep too small' at node vdda and were repeated at reltol 1e-4. With the
+counter co-simulated in Icarus, 1 in 4 still stops. Two ring runs at ss
+crossings stopped in the same way. The cause is not found, and the repeat
+stays.
+
+18 Counter power in the co-simulation
+=====================================
+
+With the counter in Icarus, VDDD no longer carries the counter's own
+switching. On a halted challenge at tt the counter drew 2.2 uW as standard
+cells and 0.25 uW in the co-simulation (25.2 against 23.3 uW in all). The
+gates bench, with the counter as transistors, prints the whole power.

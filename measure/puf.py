@@ -1,7 +1,7 @@
 # ============================================================================
 # puf.py                 Macro outputs checked against the ring, and power
 # ============================================================================
-"""Cycle checks: evaluate(load(path, rename), vdd, vddd, thresh) -> [Cycle], one per CLK low phase.
+"""Cycle checks: evaluate(load(path, rename), vdd, vddd, thresh, limit) -> [Cycle], one per CLK low phase.
 Figures: power_uw(record, vdd, vddd, t_start, t_end), flips(golden, corner), report(cycles, power_uw).
 """
 
@@ -17,6 +17,8 @@ STAGES      = 8
 COUNT_BITS  = 9
 READ_DELAY  = 250e-9    # outputs are read this long after CLK rises
 BAND        = (0.35, 0.65)   # of VDD, where a dying pulse is neither level
+RUNT        = (0.2, 0.8)     # of VDD, a LAPCLK pulse that turns inside is a runt
+UNKNOWN     = (0.2, 0.8)     # of VDDD, an output read inside is neither level
 
 NODES       = [f"v(n{k})" for k in range(STAGES)]
 COUNT       = [f"v(count{k})" for k in range(COUNT_BITS)]
@@ -38,17 +40,22 @@ class Cycle:
     overflow_ref: tuple
     lapclk_count: int
     lapclk_ref: int
+    lapclk_bad: int
+    lapclk_narrowest_ns: float | None
     resp: int
     overflow: bool
     count: int
     smp_to_rst_ns: float | None
     collapse_ns: float | None
+    unknown_outputs: int = 0
 
     @property
     def error(self):
         return (self.resp not in self.resp_ref
                 or self.overflow not in self.overflow_ref
-                or self.count not in self.count_ref)
+                or self.count not in self.count_ref
+                or self.lapclk_bad > 0
+                or self.unknown_outputs > 0)
 
     @property
     def accepted(self):
@@ -72,8 +79,12 @@ def load(path, rename=None):
     return record
 
 
-def evaluate(record, vdd, vddd, thresh):
-    """Check every CLK low phase of the record; thresh is the lap limit."""
+def evaluate(record, vdd, vddd, thresh, limit):
+    """Check every CLK low phase of the record.
+
+    thresh is the lap limit, and limit the PulseLimit of the counter's clock
+    pin at the corner.
+    """
     require(record, COLUMNS)
     t = record["time"]
     falls = crossings(t, record["v(clk)"], vdd / 2, "falling")
@@ -91,11 +102,11 @@ def evaluate(record, vdd, vddd, thresh):
             raise WaveformError(f"the record ends before the outputs of the "
                                 f"cycle at {t_fall * 1e9:.1f} ns are read")
         cycles.append(check_cycle(record, t_fall, later[0], vdd, vddd,
-                                  thresh))
+                                  thresh, limit))
     return cycles
 
 
-def check_cycle(record, t_fall, t_rise, vdd, vddd, thresh):
+def check_cycle(record, t_fall, t_rise, vdd, vddd, thresh, limit):
     """One evaluation against the ring's own waveform.
 
     The references are sets of allowed values. They hold one value unless a
@@ -122,10 +133,19 @@ def check_cycle(record, t_fall, t_rise, vdd, vddd, thresh):
                                  for k in laps}))
     lapclk_count = crossings(t, record["v(lapclk)"], level, "rising",
                              t_fall, t_rise).size
+    pulses = lapclk_pulses(t, record["v(lapclk)"], vdd, t_fall, t_rise, limit)
+    widths = [pulse.width for pulse in pulses if pulse.width is not None]
 
     # Outputs of the macro
+    # A co-simulated counter drives an unknown bit to mid-rail, so an output
+    # read between the UNKNOWN levels is an error, not a guess.
+    outputs = ["v(resp)", "v(overflow)"] + COUNT
+    levels = {name: sample(t, record[name], t_read) for name in outputs}
+    unknown = sum(UNKNOWN[0] * vddd < value < UNKNOWN[1] * vddd
+                  for value in levels.values())
+
     def logic(name):
-        return int(sample(t, record[name], t_read) >= vddd / 2)
+        return int(levels[name] >= vddd / 2)
 
     count = sum(logic(name) << k for k, name in enumerate(COUNT))
 
@@ -140,12 +160,15 @@ def check_cycle(record, t_fall, t_rise, vdd, vddd, thresh):
         overflow_ref=overflow_ref,
         lapclk_count=lapclk_count,
         lapclk_ref=min(lapclk_count, thresh + 1),
+        lapclk_bad=sum(pulse.bad for pulse in pulses),
+        lapclk_narrowest_ns=min(widths) * 1e9 if widths else None,
         resp=logic("v(resp)"),
         overflow=bool(logic("v(overflow)")),
         count=count,
         smp_to_rst_ns=smp_to_rst(record, t_rise, t_read, level),
         collapse_ns=(collapse_time(record, t_fall, t_rise, level)
                      if collapsed_ref else None),
+        unknown_outputs=unknown,
     )
 
 
@@ -160,6 +183,98 @@ def laps_of_edge_b(t, node, levels, t_fall, t_rise):
     counts = [crossings(t, node, level, "falling", t_fall, t_rise).size
               for level in levels]
     return range(min(counts), max(counts) + 1), counts[1]
+
+
+# ----------------------------------------------------------------------------
+# LAPCLK pulses
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Pulse:
+    """One excursion of LAPCLK away from a settled level.
+
+    A full pulse reaches the other level and has a width at VDD/2 and the
+    slower slew of its two edges. A runt turns back first and has neither.
+    """
+    start: float
+    level: str
+    width: float | None
+    slew: float | None
+    minimum: float | None
+
+    @property
+    def runt(self):
+        return self.width is None
+
+    @property
+    def bad(self):
+        return self.runt or self.width < self.minimum
+
+
+def lapclk_pulses(t, v, vdd, t_fall, t_rise, limit):
+    """Every LAPCLK pulse that starts while CLK is low.
+
+    A pulse starts where the signal leaves its settled level through the
+    RUNT band and ends where it settles again, even after CLK rises. A pulse
+    still open at the end of the record is a level, not a pulse.
+    """
+    low, high = (vdd * share for share in RUNT)
+    slew_low, slew_high = (vdd * share for share in
+                           (limit.slew_low, limit.slew_high))
+    events = sorted([(when, "low", "rising") for when in
+                     crossings(t, v, low, "rising")]
+                    + [(when, "low", "falling") for when in
+                       crossings(t, v, low, "falling")]
+                    + [(when, "high", "rising") for when in
+                       crossings(t, v, high, "rising")]
+                    + [(when, "high", "falling") for when in
+                       crossings(t, v, high, "falling")])
+
+    def edge(t_from, t_to, direction):
+        """Time at VDD/2 and slew of a full edge between two band limits."""
+        mid = crossings(t, v, vdd / 2, direction, t_from, t_to)
+        lower = crossings(t, v, slew_low, direction, t_from, t_to)
+        upper = crossings(t, v, slew_high, direction, t_from, t_to)
+        if not (mid.size and lower.size and upper.size):
+            raise WaveformError(f"LAPCLK edge near {t_from * 1e9:.3f} ns "
+                                f"has no crossing at mid-rail")
+        return mid[0], abs(upper[-1] - lower[0])
+
+    # Level at the start, then pulses as the signal leaves and settles
+    state = "high" if v[0] >= vdd / 2 else "low"
+    pulses = []
+    leave = None
+    last_edge = None
+    for when, band, direction in events:
+        leaving = ((state == "low" and band == "low" and direction == "rising")
+                   or (state == "high" and band == "high"
+                       and direction == "falling"))
+        returning = ((state == "low" and band == "low"
+                      and direction == "falling")
+                     or (state == "high" and band == "high"
+                         and direction == "rising"))
+        crossing = ((state == "low" and band == "high"
+                     and direction == "rising")
+                    or (state == "high" and band == "low"
+                        and direction == "falling"))
+        if leaving:
+            leave = when
+        elif returning and leave is not None:
+            if t_fall <= leave <= t_rise:
+                pulses.append(Pulse(leave, "high" if state == "low" else "low",
+                                    None, None, None))
+            leave = None
+        elif crossing and leave is not None:
+            mid, slew = edge(leave, when, direction)
+            if last_edge is not None and t_fall <= last_edge[2] <= t_rise:
+                kind = state
+                worst = max(slew, last_edge[1])
+                pulses.append(Pulse(last_edge[2], kind, mid - last_edge[0],
+                                    worst, limit.width(worst, kind)))
+            last_edge = (mid, slew, leave)
+            state = "high" if state == "low" else "low"
+            leave = None
+    return pulses
 
 
 def smp_to_rst(record, t_rise, t_read, level):
@@ -250,12 +365,19 @@ def summary(cycles, power_uw):
         "accepted":        sum(c.accepted for c in cycles),
         "collapsed":       sum(c.collapsed_ref for c in cycles),
         "lapclk_mismatch": sum(c.lapclk_mismatch for c in cycles),
+        "lapclk_bad_pulses": sum(c.lapclk_bad for c in cycles),
+        "unknown_outputs": sum(c.unknown_outputs for c in cycles),
         "laps_ref":        float(np.mean([c.laps_ref for c in cycles])),
     }
 
     # Left out rather than printed as zero when no cycle collapsed
     if collapses:
         figures["collapse_ns"] = float(np.mean(collapses))
+
+    widths = [c.lapclk_narrowest_ns for c in cycles
+              if c.lapclk_narrowest_ns is not None]
+    if widths:
+        figures["lapclk_narrowest_ns"] = min(widths)
 
     # Left out when every cycle halted, since RST was then already high
     if delays:

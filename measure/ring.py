@@ -139,7 +139,8 @@ def main(argv=None):
     parser.add_argument("--vdd", type=number,
                         help="ring supply in V (default $SIGNOFF_VDD)")
     parser.add_argument("--release", type=number, required=True,
-                        help="time at which the ring is released, in s")
+                        help="time from the first row of the record to the "
+                             "release, in s")
     parser.add_argument("--min-laps", type=int, default=MIN_LAPS,
                         help="fewer laps than this count as collapsed")
     args = parser.parse_args(argv)
@@ -148,8 +149,9 @@ def main(argv=None):
         path = args.file or signoff_file("ring.txt")
         vdd = args.vdd if args.vdd is not None else signoff_vdd()
         record = load(path, ["time"] + NODES)
-        ring = analyse(record["time"], [record[name] for name in NODES],
-                       vdd, args.release, args.min_laps)
+        t = record["time"]
+        ring = analyse(t, [record[name] for name in NODES], vdd,
+                       t[0] + args.release, args.min_laps)
         text = format_figures(ring.figures())
     except WaveformError as error:
         print(f"measure.ring: {error}", file=sys.stderr)

@@ -5,8 +5,9 @@
 import numpy as np
 import pytest
 
-from measure.puf import (COLUMNS, COUNT, NODES, evaluate, flips, load,
-                         power_uw, report, summary)
+from measure.liberty import PulseLimit
+from measure.puf import (COLUMNS, COUNT, NODES, evaluate, flips,
+                         lapclk_pulses, load, power_uw, report, summary)
 from measure.waveform import WaveformError
 
 VDD      = 1.2
@@ -14,6 +15,11 @@ VDDD     = 1.5
 THRESH   = 4
 RAMP     = 0.1          # ns
 RESET    = (1, 0, 1, 0, 0, 1, 0, 1)
+
+# min_pulse_width of sg13g2_dfrbpq_1 CLK in the kit's typical library
+LIMIT = PulseLimit(slews=np.array([0.0186, 0.51636, 1.263, 2.5074]) * 1e-9,
+                   high=np.array([0.0926208, 0.852051, 2.08496, 4.13818]) * 1e-9,
+                   low=np.array([0.131073, 0.852051, 2.08496, 4.13818]) * 1e-9)
 
 
 # ----------------------------------------------------------------------------
@@ -128,7 +134,7 @@ def bench(cycles):
 
 def test_cycles_against_the_ring():
     cycles = evaluate(bench([COLLAPSE_1, COLLAPSE_0, OVERFLOW]),
-                         VDD, VDDD, THRESH)
+                         VDD, VDDD, THRESH, LIMIT)
     assert [c.t_fall * 1e9 for c in cycles] == \
         pytest.approx([500, 1500, 2500], abs=1e-6)
     assert [c.t_rise * 1e9 for c in cycles] == \
@@ -153,7 +159,7 @@ def test_cycles_against_the_ring():
 
 def test_report():
     record = bench([COLLAPSE_1, COLLAPSE_0, OVERFLOW])
-    cycles = evaluate(record, VDD, VDDD, THRESH)
+    cycles = evaluate(record, VDD, VDDD, THRESH, LIMIT)
     power = power_uw(record, VDD, VDDD, 500e-9, 2500e-9)
     assert report(cycles, power).splitlines() == [
         "cycles = 3",
@@ -161,8 +167,11 @@ def test_report():
         "accepted = 2",
         "collapsed = 2",
         "lapclk_mismatch = 0",
+        "lapclk_bad_pulses = 0",
+        "unknown_outputs = 0",
         "laps_ref = 3.66667",
         "collapse_ns = 48",
+        "lapclk_narrowest_ns = 1",
         "smp_to_rst_ns = 1",
         "power_uw = 19.62",
     ]
@@ -178,7 +187,7 @@ def test_report():
 def test_each_wrong_output_is_an_error(cycle, field):
     plan = [COLLAPSE_1, COLLAPSE_0, OVERFLOW]
     plan[cycle] = changed(plan[cycle], **field)
-    cycles = evaluate(bench(plan), VDD, VDDD, THRESH)
+    cycles = evaluate(bench(plan), VDD, VDDD, THRESH, LIMIT)
     assert [c.error for c in cycles] == [k == cycle for k in range(3)]
 
 
@@ -186,7 +195,7 @@ def test_dead_lapclk_is_an_error():
     # Tap 0 never toggles, so the counter stays at 0 and never halts, while
     # the ring collapses after more laps than the threshold allows.
     dead = changed(COLLAPSE_1, lapclk=[], count=0)
-    cycle, = evaluate(bench([dead]), VDD, 1.2, 2)
+    cycle, = evaluate(bench([dead]), VDD, 1.2, 2, LIMIT)
     assert cycle.count_ref == (3,) and cycle.overflow_ref == (True,)
     assert cycle.error and cycle.lapclk_mismatch
 
@@ -209,7 +218,7 @@ def test_dying_pulse_at_stage_1(floor, allowed):
     # An extra dip of n1 after the last full lap of COLLAPSE_0
     record = bench([COLLAPSE_0])
     record = dip(record, 550, 556, floor)
-    cycle, = evaluate(record, VDD, VDDD, THRESH)
+    cycle, = evaluate(record, VDD, VDDD, THRESH, LIMIT)
     assert cycle.count_ref == allowed
     assert cycle.error == (2 not in allowed)
 
@@ -218,31 +227,43 @@ def test_unsettled_ring_accepts_either_response():
     record = bench([COLLAPSE_1])
     inside = (record["time"] > 999e-9) & (record["time"] < 1001e-9)
     record["v(n3)"] = np.where(inside, VDD / 2, record["v(n3)"])
-    cycle, = evaluate(record, VDD, VDDD, THRESH)
+    cycle, = evaluate(record, VDD, VDDD, THRESH, LIMIT)
     assert cycle.resp_ref == (0, 1)
     assert cycle.overflow_ref == (True,)
     assert cycle.error
 
 
 def test_uncollapsed_ring_overflows_below_threshold():
-    cycle, = evaluate(bench([STUCK]), VDD, VDDD, THRESH)
+    cycle, = evaluate(bench([STUCK]), VDD, VDDD, THRESH, LIMIT)
     assert (cycle.laps_ref, cycle.collapsed_ref) == (2, False)
     assert cycle.overflow_ref and not cycle.error
     assert cycle.collapse_ns is None
 
 
-def test_outputs_are_read_against_half_vddd():
-    # 0.7 V is a one against VDD/2 but a zero against VDDD/2
-    record = bench([COLLAPSE_0])
-    record["v(resp)"] = np.where(record["time"] > 1020e-9, 0.7,
+def test_outputs_are_read_against_vddd():
+    # 0.28 V is a clean zero against VDDD (band from 0.3 V) but would sit
+    # inside the band of VDD (from 0.24 V)
+    record = bench([COLLAPSE_1])
+    record["v(resp)"] = np.where(record["time"] > 1020e-9, 0.28,
                                  record["v(resp)"])
-    cycle, = evaluate(record, VDD, VDDD, THRESH)
-    assert cycle.resp == 0 and not cycle.error
+    cycle, = evaluate(record, VDD, VDDD, THRESH, LIMIT)
+    assert cycle.resp == 0 and cycle.unknown_outputs == 0 and cycle.error
+
+
+@pytest.mark.parametrize("level, unknown", [(0.7, 1), (0.31, 1), (1.19, 1),
+                                            (1.25, 0), (0.25, 0)])
+def test_output_at_mid_rail_is_unknown(level, unknown):
+    record = bench([COLLAPSE_0])
+    record["v(count3)"] = np.where(record["time"] > 1020e-9, level,
+                                   record["v(count3)"])
+    cycle, = evaluate(record, VDD, VDDD, THRESH, LIMIT)
+    assert cycle.unknown_outputs == unknown
+    assert cycle.error == (unknown > 0 or level > VDDD / 2)
 
 
 def test_lapclk_mismatch():
     plan = [changed(COLLAPSE_1, lapclk=[11, 27]), COLLAPSE_0, OVERFLOW]
-    figures = summary(evaluate(bench(plan), VDD, VDDD, THRESH), 0.0)
+    figures = summary(evaluate(bench(plan), VDD, VDDD, THRESH, LIMIT), 0.0)
     assert figures["lapclk_mismatch"] == 1
     assert figures["errors"] == 0
 
@@ -251,14 +272,14 @@ def test_lapclk_mismatch():
 def test_smp_to_rst_is_the_minimum(delays):
     plan = [changed(cycle, delay=delay) for cycle, delay
             in zip([COLLAPSE_1, COLLAPSE_0, OVERFLOW], delays)]
-    figures = summary(evaluate(bench(plan), VDD, VDDD, THRESH), 0.0)
+    figures = summary(evaluate(bench(plan), VDD, VDDD, THRESH, LIMIT), 0.0)
     assert figures["smp_to_rst_ns"] == pytest.approx(1.0, abs=1e-6)
 
 
 def test_forced_reset_has_no_smp_to_rst():
     plan = [changed(COLLAPSE_1, delay=4), COLLAPSE_0,
             changed(OVERFLOW, rst_at=2500 + 95)]
-    cycles = evaluate(bench(plan), VDD, VDDD, THRESH)
+    cycles = evaluate(bench(plan), VDD, VDDD, THRESH, LIMIT)
     assert cycles[2].smp_to_rst_ns is None
     assert summary(cycles, 0.0)["smp_to_rst_ns"] == pytest.approx(1.0,
                                                                   abs=1e-6)
@@ -266,13 +287,13 @@ def test_forced_reset_has_no_smp_to_rst():
 
 def test_all_halted_leaves_smp_to_rst_out():
     plan = [changed(OVERFLOW, rst_at=500 + 95)]
-    cycles = evaluate(bench(plan), VDD, VDDD, THRESH)
+    cycles = evaluate(bench(plan), VDD, VDDD, THRESH, LIMIT)
     assert cycles[0].smp_to_rst_ns is None
     assert "smp_to_rst_ns" not in summary(cycles, 0.0)
 
 
 def test_no_collapse_leaves_collapse_ns_out():
-    figures = summary(evaluate(bench([OVERFLOW]), VDD, VDDD, THRESH), 0.0)
+    figures = summary(evaluate(bench([OVERFLOW]), VDD, VDDD, THRESH, LIMIT), 0.0)
     assert figures["collapsed"] == 0
     assert "collapse_ns" not in figures
 
@@ -284,7 +305,7 @@ def test_no_collapse_leaves_collapse_ns_out():
 def test_missing_rst_edge_fails():
     plan = [changed(COLLAPSE_1, rst_at=1400)]
     with pytest.raises(WaveformError, match="RST does not rise"):
-        evaluate(bench(plan), VDD, VDDD, THRESH)
+        evaluate(bench(plan), VDD, VDDD, THRESH, LIMIT)
 
 
 def test_short_or_incomplete_records_fail():
@@ -292,11 +313,11 @@ def test_short_or_incomplete_records_fail():
     short = {name: values[record["time"] < 2200e-9]
              for name, values in record.items()}
     with pytest.raises(WaveformError, match="record ends before"):
-        evaluate(short, VDD, VDDD, THRESH)
+        evaluate(short, VDD, VDDD, THRESH, LIMIT)
 
     del record["v(lapclk)"]
     with pytest.raises(WaveformError, match=r"missing column v\(lapclk\)"):
-        evaluate(record, VDD, VDDD, THRESH)
+        evaluate(record, VDD, VDDD, THRESH, LIMIT)
 
 
 def test_file_round_trip_and_garbled_file(tmp_path):
@@ -311,7 +332,7 @@ def test_file_round_trip_and_garbled_file(tmp_path):
         return {name.replace("xdut.", ""): values
                 for name, values in raw.items()}
 
-    cycles = evaluate(load(path, rename), VDD, VDDD, THRESH)
+    cycles = evaluate(load(path, rename), VDD, VDDD, THRESH, LIMIT)
     assert cycles[0].count == 3
     with pytest.raises(WaveformError, match=r"txt: missing column v\(n0\)"):
         load(path)
@@ -349,3 +370,114 @@ def test_flips():
     assert flips(corner, golden) == 1
     with pytest.raises(WaveformError):
         flips(golden, corner[:-1])
+
+
+# ----------------------------------------------------------------------------
+# LAPCLK pulses
+# ----------------------------------------------------------------------------
+
+# With 0.1 ns ramps (0.06 ns from 20% to 80%) the typical limits are
+# 0.156 ns for a high pulse and 0.191 ns for a low one.
+
+def lapclk(shapes, start_high=False):
+    """LAPCLK from (start, width, rise, fall, peak) in ns, peak in VDD.
+
+    A high pulse rises from 0 and a low pulse falls from VDD; width is
+    taken at VDD/2 for full pulses, and a runt turns at its peak.
+    """
+    base = VDD if start_high else 0.0
+    points = [(0.0, base)]
+    for start, width, rise, fall, peak in shapes:
+        top = VDD * peak
+        if start_high:
+            top = VDD - VDD * peak
+        points += [(start - rise / 2, base), (start + rise / 2, base + (top - base))]
+        points += [(start + width - fall / 2, base + (top - base)),
+                   (start + width + fall / 2, base)]
+    points.append((max(100.0, points[-1][0] + 10), base))
+    points = np.array(points)
+    t = np.round(points[:, 0] * 1e-9, 15)
+    return t, points[:, 1]
+
+
+def pulses(shapes, start_high=False):
+    t, v = lapclk(shapes, start_high)
+    return lapclk_pulses(t, v, VDD, 1e-9, 90e-9, LIMIT)
+
+
+def test_clean_pulse_train():
+    found = pulses([(10 + 8 * k, 4, 0.1, 0.1, 1.0) for k in range(5)])
+    assert [p.level for p in found] == ["high", "low"] * 4 + ["high"]
+    assert [p.width * 1e9 for p in found] == \
+        pytest.approx([4, 4] * 4 + [4], abs=1e-6)
+    assert not any(p.bad for p in found)
+    assert found[0].minimum == pytest.approx(0.156e-9, rel=0.01)
+    assert found[1].minimum == pytest.approx(0.191e-9, rel=0.01)
+
+
+@pytest.mark.parametrize("width, bad", [(0.14, True), (0.28, False)])
+def test_narrow_high_pulse(width, bad):
+    found = pulses([(10, 4, 0.1, 0.1, 1.0), (20, width, 0.1, 0.1, 1.0)])
+    assert [p.level for p in found] == ["high", "low", "high"]
+    assert found[2].width == pytest.approx(width * 1e-9, abs=1e-15)
+    assert [p.bad for p in found] == [False, False, bad]
+
+
+def test_low_pulse_against_its_own_limit():
+    # 0.17 ns passes as a high pulse but not as a low one
+    high = pulses([(10, 0.17, 0.1, 0.1, 1.0)])
+    low = pulses([(10, 0.17, 0.1, 0.1, 1.0)], start_high=True)
+    assert [(p.level, p.bad) for p in high] == [("high", False)]
+    assert [(p.level, p.bad) for p in low] == [("low", True)]
+
+
+@pytest.mark.parametrize("rise, fall", [(0.1, 0.5), (0.5, 0.1)])
+def test_slower_edge_sets_the_limit(rise, fall):
+    # 0.3 ns from 20% to 80% on one edge raises the limit to 0.522 ns
+    found = pulses([(10, 0.45, rise, fall, 1.0), (20, 1.0, rise, fall, 1.0)])
+    assert [p.minimum * 1e9 for p in found[::2]] == \
+        pytest.approx([0.522] * 2, rel=0.01)
+    assert [p.bad for p in found] == [True, False, False]
+    fast = pulses([(10, 0.45, 0.1, 0.1, 1.0)])
+    assert not fast[0].bad
+
+
+@pytest.mark.parametrize("peak, bad", [(0.15, []), (0.3, [True]),
+                                       (0.75, [True]), (0.85, [False])])
+def test_runt(peak, bad):
+    for start_high in [False, True]:
+        found = pulses([(10, 2, 0.2, 0.2, peak)], start_high)
+        assert [p.bad for p in found] == bad
+        assert [p.runt for p in found] == [b and peak < 0.8 for b in bad]
+
+
+def test_pulses_outside_the_low_phase_are_left_out():
+    t, v = lapclk([(0.5, 0.1, 0.1, 0.1, 0.5), (10, 4, 0.1, 0.1, 1.0),
+                   (95, 0.1, 0.1, 0.1, 1.0)])
+    found = lapclk_pulses(t, v, VDD, 1e-9, 90e-9, LIMIT)
+    assert [(p.level, p.bad) for p in found] == [("high", False),
+                                                 ("low", False)]
+
+
+def test_bad_pulse_is_an_error_of_its_cycle():
+    # A 0.1 ns LAPCLK pulse inside the second cycle only
+    record = bench([COLLAPSE_1, COLLAPSE_0])
+    t = record["time"]
+    shape_t, shape_v = lapclk([(1620, 0.1, 0.1, 0.1, 1.0)])
+    t2 = np.union1d(t, shape_t[1:-1])
+    record = {name: np.interp(t2, t, values) for name, values in record.items()}
+    inside = (t2 > 1600e-9) & (t2 < 1650e-9)
+    record["v(lapclk)"][inside] = np.interp(t2[inside], shape_t, shape_v)
+    cycles = evaluate(record, VDD, VDDD, THRESH, LIMIT)
+    assert [c.lapclk_bad for c in cycles] == [0, 1]
+    assert [c.error for c in cycles] == [False, True]
+    figures = summary(cycles, 0.0)
+    assert figures["lapclk_bad_pulses"] == 1
+    assert figures["lapclk_narrowest_ns"] == pytest.approx(0.1, abs=1e-6)
+
+
+def test_lapclk_without_a_column_fails():
+    record = bench([COLLAPSE_1])
+    del record["v(lapclk)"]
+    with pytest.raises(WaveformError, match=r"missing column v\(lapclk\)"):
+        evaluate(record, VDD, VDDD, THRESH, LIMIT)

@@ -150,6 +150,24 @@ def test_cli_defaults_from_environment(tmp_path, monkeypatch, capsys):
     assert figures["collapsed"] == "0"
 
 
+def test_cli_release_counts_from_the_first_row(tmp_path, capsys):
+    # The same ring recorded from 3 us on, as a bench that settles its bias
+    # first writes it
+    t, nodes = ring(1.0, 0.99, 0.2, end=170)
+    write(tmp_path / "ring.txt", t + 3e-6, nodes)
+    assert main([str(tmp_path / "ring.txt"), "--vdd", "1.2",
+                 "--release", "2n"]) == 0
+    figures = dict(line.split(" = ") for line in
+                   capsys.readouterr().out.splitlines())
+    assert float(figures["launch_skew_signed_ns"]) == pytest.approx(0.25,
+                                                                    abs=1e-5)
+    assert figures["laps"] == "20"
+
+    assert main([str(tmp_path / "ring.txt"), "--vdd", "1.2",
+                 "--release", "3.002u"]) == 1
+    assert "outside the record" in capsys.readouterr().err
+
+
 def test_cli_fails_on_bad_input(tmp_path, monkeypatch, capsys):
     t, nodes = ring(1.0, 0.99, 0.2, end=170)
     path = tmp_path / "ring.txt"
