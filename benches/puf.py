@@ -303,7 +303,7 @@ def deck(header, netlist, counter, word, vdd, vddd, options):
               + [f"v(count{b})" for b in range(9)]
               + ["v(xdut.halt)", "v(xdut.smp)", "v(xdut.rst)", "i(vdda)", "i(vddd)"])
     out += ["", "* " + "=" * 76, "* Analysis", "* " + "=" * 76,
-            ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+            ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
             f"option {options}", "save " + " ".join(probes),
             f"tran 0.2n {T_STOP:.4e} 0 {T_MAX:.3g} uic", "wrdata puf.txt " + " ".join(probes),
             f"print {FOOTER}", "rusage time tranpoints", ".endc", ".end"]

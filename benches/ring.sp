@@ -13,8 +13,8 @@
 * ============================================================================
 .param vdd     = 1.2
 .param t_en    = 1n
-.param t_fall  = 3u
-.param t_stop  = 3.55u
+.param t_fall  = 1.5u
+.param t_stop  = 2.05u
 
 * ============================================================================
 * Sources
@@ -58,13 +58,13 @@ set wr_singlescale
 set wr_vecnames
 option method=gear
 save v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) v(vbn)
-* A tight trtol keeps the 0.5 ns step cap from coarsening the edges while the
-* ring rests.
-* Rows start 50 ns before CLK falls, and measure.ring counts the release from
-* the first row.
-option trtol=1
-tran 100p 3.55u 2.95u 0.5n
-meas tran vbn_v find v(vbn) at=2.99u
+* The run starts from zero, like the whole macro, because the ring stops on
+* 'timestep too small' after the release at the default reltol. Rows start
+* 50 ns before CLK falls, and measure.ring counts the release from the first
+* row.
+option trtol=1 reltol=1e-4
+tran 100p 2.05u 1.45u 2n uic
+meas tran vbn_v find v(vbn) at=1.49u
 wrdata ring.txt v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7)
 .endc
 .end

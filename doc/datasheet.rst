@@ -16,7 +16,8 @@ lap times is set by the footer mismatch of the selected cells. The pulse that
 narrows dies, and the ring rests in one of its two alternating states. The
 level of n0 is the response.
 
-Tap 0 counts the laps of edge B on a 9-bit Gray counter. When CLK rises, SMP
+LAPCLK, taken from the first tap inverter of n1, counts the laps of edge B
+on a 9-bit Gray counter. When CLK rises, SMP
 latches the eight taps and the count, and the counter clear follows one
 starved fall later. OVERFLOW is raised when the count exceeds THRESH or when two
 adjacent latched taps are equal. Once the count exceeds THRESH, HALT puts the
@@ -47,8 +48,8 @@ are given beside each device in spice/.
    * - Block
      - Contents
    * - delay_cell
-     - Inverter (PMOS 0.7/0.13 um, NMOS 0.3/0.13 um) above an NMOS footer
-       of 4/0.35 um in two fingers, biased at about 10 uA (gm/Id near 18 /V)
+     - Inverter (PMOS 0.7/0.13 um, NMOS 0.5/0.13 um) above an NMOS footer
+       of 2.4/0.2 um in two fingers (gm/Id about 15 /V at 27 C)
    * - tg_mux8
      - Three levels of transmission gates (0.5/0.13 um each device), 14 in
        all, every path three gates
@@ -61,8 +62,9 @@ are given beside each device in spice/.
      - One PMOS and one NMOS (0.3/0.13 um) on every node, the unused one tied
        off
    * - tap_buffer
-     - A replica delay cell loaded with a 37 fF cap_cmim, then an inverter,
-       on every node
+     - One identical inverter on every node, a second inverter to each
+       sampled tap, and two more inverters from the first inverter of n1 to
+       LAPCLK
    * - collapse_sampler
      - Eight static master-slave flip-flops clocked by SMP
    * - phase_gen
@@ -70,8 +72,8 @@ are given beside each device in spice/.
        RST4 and EV4 through one starved fall each
    * - ctat_bias
      - Weak-inversion beta multiplier on rsil (46 kOhm) with cascodes, rppd
-       source resistors, start-up, and a diode replica of the footer with
-       1.9 pF of cap_cmim on VBN
+       source resistors, start-up, a seven-unit output mirror and a diode
+       replica of the footer with 1.9 pF of cap_cmim on VBN
    * - lap_counter
      - 9-bit Gray counter and HALT on LAPCLK, capture on SMP, collapse test;
        143 standard cells
@@ -105,6 +107,19 @@ EN rises at 10 ns, CLK falls at 1.5 us and rises at 2 us, and the outputs are
 read 250 ns later. The run starts from zero volts (uic) because the operating
 point of the whole macro can stall at ss_cold. The references come from the
 ring's waveform: the node levels at CLK rising against VDD/2, and the falls of
-n1, where edge B passes the stage that tap 0 replicates. A fall of n1 that
+n1, which LAPCLK follows through the taps. A fall of n1 that
 stops between 0.35 and 0.65 of VDD may count either way. At a corner other
 than tt the same seed is run at tt for the golden responses.
+
+In the puf and nominal benches the lap counter runs as a d_cosim of its
+synthesised gate netlist in Icarus. LAPCLK and the other counter inputs are
+loaded by kit transistors with the gate area of the counter's cells on each
+net, and HALT returns through a transistor-level sg13g2_buf_1. Every LAPCLK
+pulse in the evaluation that is narrower than the Liberty minimum pulse width
+of the counter's flip-flop clock at the corner, or that turns between 0.2 and
+0.8 of VDD, counts as an error of its cycle, and so does an output read between
+0.2 and 0.8 of VDDD. The gates bench runs one challenge from each of two fixed
+seeds that collapse at ss_cold with the counter as the kit's standard cells at
+transistor level, at every corner. Note that the power figure of the puf bench
+leaves out the counter's internal switching, about 2 uW on a halted cycle at
+typical, which the gates bench includes.

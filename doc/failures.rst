@@ -192,14 +192,14 @@ the ring is released 3 us later, after the bias has settled.
 16 Late release timed by a MIM capacitor
 ========================================
 
-The stage 4 release lagged by a cap_cmim against a starved cell, so the
-passive corner moved the skew (0.31 ns with ff devices and wcs passives). The
-release now comes from replicas of the ring: a released falling node and a
-released rising node, each through a select path into a ring-node load, and
-one ring-like stage after each. Two averaging nodes release stage 0 at the
-mean of R and R + tf and stage 4 at the mean of F and F + tr, so the lag is
-F - R - (tf - tr)/2 from replica delays. Three attempts gave the skews below
-(ns, ring bench at settled bias).
+The stage 4 release lags by a cap_cmim against a starved cell, so the passive
+corner moves the skew (0.31 ns with ff devices and wcs passives). A release
+from replicas of the ring was tried: a released falling node and a released
+rising node, each through a select path into a ring-node load, and one
+ring-like stage after each. Two averaging nodes released stage 0 at the mean
+of R and R + tf and stage 4 at the mean of F and F + tr, so the lag was
+F - R - (tf - tr)/2 from replica delays. The three attempts gave the skews
+below (ns, ring bench at settled bias, scratch decks).
 
 .. list-table::
    :header-rows: 1
@@ -222,17 +222,22 @@ F - R - (tf - tr)/2 from replica delays. Three attempts gave the skews below
      - -0.19
 
 In the first sizing an averaging node crossed mid-rail on one branch alone.
-The replica delays themselves predict the skew within 0.02 ns, so the rest of
-the error is in the averaging nodes. The launch_skew and nominal_no_collapse
-rows stay open.
+The replica delays predicted the skew within 0.02 ns, so the rest of the
+error was in the averaging nodes. In the ring bench through the sign-off
+command, five of the nine runs of the averaging release stopped with
+'timestep too small' at node vdda within 100 ns of the release, with gear or
+trapezoidal integration, trtol 1 or its default, and steps of 0.2 or 0.5 ns.
+The MIM release ran at the same corner with the re-sized cell (0.194 ns at
+ss_cold, no collapse), so it stays until the stops are understood, and the
+launch_skew and nominal_no_collapse rows stay open.
 
 17 Whole-macro runs stop on the time step
 =========================================
 
 With the lap counter as standard cells, 3 of 4 runs at ss_cold stopped with
 'timestep too small' at node vdda and were repeated at reltol 1e-4. With the
-counter co-simulated in Icarus, 1 in 4 still stops. Two ring runs at ss
-crossings stopped in the same way. The cause is not found, and the repeat
+counter co-simulated in Icarus, 1 in 4 still stops. The ring bench with the
+averaging release (entry 16) stopped in the same way. The cause is not found, and the repeat
 stays.
 
 18 Counter power in the co-simulation
