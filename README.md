@@ -9,9 +9,9 @@ from -40 to 125 C and from 1.08 to 1.32 V against golden responses taken at
 kit's sg13_lv devices, and the only logic is a 9-bit Gray lap counter in
 SystemVerilog, synthesised to the kit's standard cells.
 
-This is a first cut: the whole macro works at every corner as transistors, and
-the model, the layout of the delay array and the logic's flow are not built
-yet. Every open item is listed in `signoff/pending`.
+The whole macro works at every corner as transistors on the schematic. The
+model, the layout of the delay array and the logic's flow are not built yet.
+Every open item is listed in `signoff/pending`.
 
 ## 1 Block diagram
 
@@ -27,7 +27,7 @@ yet. Every open item is listed in `signoff/pending`.
  ctat_bias --VBN--> delay_array (8 x ring_stage: 8 delay_cell,    |--> COUNT[8:0]
               |      tg_mux8, select_driver) n0..n7               |
               |             |                 +-------------------+
-              +------> tap_buffer --tap0 = LAPCLK------^   ^
+              +------> tap_buffer --LAPCLK (from n1)---^   ^
                             | tap0..tap7                   |
                             +--> collapse_sampler --q0..q7-+
 ```
@@ -50,34 +50,77 @@ The macro has the ports below.
 
 ## 3 Results
 
-The table gives the figures of the first cut. All come from the schematic with
-estimated wire loads; none is from a model or an extracted layout yet. Every
-figure is from the whole `.ci/run` of commit f47ddd7 on a clean clone
-(`signoff run signoff/ocpuf.toml`, 2026-12-23), which reads the rows at the
-corners below. A seed is one sample of the kit's mismatch.
+The table gives the figures of the schematic with estimated wire loads; none
+is from a model or an extracted layout yet. Unless marked otherwise, every
+figure is from the CI run of commit 9590138 on a clean clone
+(`signoff run signoff/ocpuf.toml`, 2026-12-23). That run failed on two
+causes: one puf seed at tt (seed 2, also the golden rerun of seed 2 at the
+other corners) stopped the measurement on repeated time values, and the ring
+bench stopped on 'timestep too small' at tt. Commit 3e13387 writes the puf
+record with 15 digits and starts the ring bench from zero at reltol 1e-4. Its
+ring figures below (marked r) are from the ring bench's decks of that commit
+run at tt, ss_cold and ff_hot at the nominal supply. The whole CI of commit
+3e13387 was not finished here. A seed is one sample of the kit's mismatch.
 
 | Row | Limit | tt (1.2 V, 27 C) | ss_cold (1.08 V, -40 C) | ff_hot (1.32 V, 125 C) | Status |
 |---|---|---|---|---|---|
-| function_tt: cycles in error, 4 seeds of 4 challenges | 0 | 0 in every seed | | | met |
-| function: cycles in error | 0 | 0 | 1 in seeds 1, 3 and 4 | 0 | pending |
-| flips, mean per seed of 4 challenges | 0.25 | 0 | 0 | 0.25 (1 in seed 4) | met |
-| power (uW), 4 seeds | 80 | 32.8 to 36.5 | (23.8 to 26.3) | (59.6 to 67.5) | met |
-| period (ns) at 1.08 / 1.32 V | 5 to 25 | 14.80 / 12.31 | 20.30 / 15.74 | 10.41 / 9.46 | met |
-| startup (us), EN step / 10 us supply ramp | 10 | 0.30 / 6.43 | 0.56 / 7.56 | 1.32 / 5.94 | met |
-| launch_skew (ns), project row | 0.1 | 0.025 | 0.519 | 0.079 | pending |
-| nominal_no_collapse, project row | 0 | 0 (34 laps) | 0 (26 laps) | 1 (after 17 laps) | pending |
-| nominal_halt: challenges halted without mismatch | 4 | 4, at 55.4 uW | | | met |
-| footer_share, project row (2 x 24 draws) | 0.8 | 0.18, 0.38 | | | pending |
+| function_tt: cycles in error | 0 | 0 in seeds 1, 3, 4 (seed 2 not measured) | | | met in 3 seeds |
+| function: cycles in error | 0 | as above | 0 in every seed | 0 in every seed | met in 10 of 12 runs |
+| gates_function: cycles in error, counter as standard cells | 0 | 0, 0 | 0, 0 | 0, 0 | met |
+| flips, mean per seed of 4 challenges | 0.25 | 0 | 0 (seeds 1, 3, 4) | 0 (seeds 1, 3, 4) | met where measured |
+| power (uW), puf bench | 80 | 31.2 to 32.3 | (20.1 to 21.6) | (53.7 to 57.5) | met |
+| power (uW), gates bench | | (26.1, 42.6) | (19.2, 28.0) | (45.3, 74.9) | printed |
+| period (ns), nominal supply (r) | 5 to 25 | 14.30 | 21.39 | 10.17 | met |
+| period (ns) at 1.08 / 1.32 V | 5 to 25 | 15.81 / not measured | 21.40 / 16.87 | 11.15 / 10.07 | see text |
+| startup (us), EN step / 10 us supply ramp | 10 | 0.31 / 6.52 | 0.55 / 7.62 | 1.42 / 5.63 | met |
+| launch_skew (ns), project row (r) | 0.1 | 0.211 | 0.199 | 0.194 | pending |
+| nominal_no_collapse, project row (r) | 0 | 0 (38 laps) | 0 (25 laps) | 1 (after 22 laps) | pending |
+| nominal_halt: challenges halted without mismatch | 4 | 4, at 46.3 uW | | | met |
+| footer_share, own footer, 2 x 60 draws | 0.8 | 0.853, 0.845 | (0.649, 0.715) | (0.763, 0.813) | met |
+| footer_share_both, own and previous footer | 0.8 | 0.871, 0.865 | 0.879, 0.894 | 0.775, 0.810 | pending |
+| tg_share, beyond both footers | | (-0.004, -0.002) | (-0.001, -0.001) | (-0.002, -0.003) | printed |
+| sign changes against tt, 30 pairs a sample | | | (5, 2) | (2, 1) | printed |
 | logic_reset: unknown outputs in Icarus | 0 | 0 | | | met |
+| fault_circuit_transistor caught by startup | | | 10.53 us at ss_cold | | met |
 
-Figures in parentheses are printed but not judged. Beside these, the puf bench
-prints the SMP to RST delay (at least 0.84 ns, at ff_hot), the accepted and
-collapsed cycles, the laps, and the footer's mismatch draw at the corner and at
-tt, which are equal for every seed. The model rows (bit error rate, discard,
+Figures in parentheses are printed but not judged. The puf bench also prints
+the SMP to RST delay (at least 0.76 ns, at ff_hot), the narrowest LAPCLK pulse
+(0.60 ns at ff_hot, against the flip-flop's minimum pulse width) and the
+footer's mismatch draw, which is the same at the corner and in its golden run
+for every seed. The power of the puf bench leaves out the counter's internal
+switching, which runs in Icarus; the gates bench, with the counter as
+transistors, includes it. The model rows (bit error rate, discard,
 uniqueness, uniformity, agreement), the logic's bench around the model and the
-flow's slack and routing rows are not built yet and stand in `signoff/pending`.
+flow's rows are not built yet and stand in `signoff/pending`.
 
-## 4 Use
+## 4 CPU time
+
+The CI of commit 9590138 printed the following lines.
+
+    ci_minutes = 49
+    ci_cpu_minutes = 278
+
+That is over the aim of 150 CPU minutes and the ceiling of 200, and the ring
+bench of commit 3e13387 takes 6 to 10 CPU minutes a run where it took about 2.
+The item stands in `signoff/pending`. The table gives the CPU time of one puf
+seed (4 challenges, seed 1), timed by running benches/puf.py on the working
+tree that became commit 9590138, with each lever added in turn. The machine
+was shared, so the figures vary by about 10%.
+
+| Variant | tt CPU s | ss_cold CPU s |
+|---|---|---|
+| Counter as standard cells (before) | 1515, and one run repeated | 2589, and three runs repeated |
+| Counter co-simulated in Icarus | 369 | not timed alone |
+| With option klu | 369 | not timed |
+| With the default trtol | 325 | not timed |
+| Started from an operating point (dropped, gmin stepping in every run) | 485 | not timed |
+| Largest step 20 ns (kept) | 312 | 541, one run repeated |
+
+The saved nodes were already limited to the probes, so that lever was not
+timed. In the CI run of commit 9590138 a seed took 403 to 635 CPU s at tt and
+428 to 862 s at ss_cold.
+
+## 5 Use
 
 The project needs the `signoff` command, which is the project's sign-off: only
 a run whose last line is `SIGNOFF PASS` is signed off. It also needs ngspice,
@@ -85,8 +128,8 @@ Yosys, Icarus Verilog, Python 3 with NumPy and pytest, and the IHP SG13G2 PDK
 under `$PDK_ROOT` (default `/opt/pdk`).
 
 The whole macro at the typical corner, from a new clone (4 mismatch seeds of 4
-challenges). One seed takes about 13 CPU minutes, and its four challenges run
-side by side (4.7 minutes on four cores for the first timed run, seed 1):
+challenges, each challenge its own ngspice run with the counter co-simulated in
+Icarus):
 
     make netlist && signoff sim signoff/ocpuf.toml puf --corner tt
 
@@ -96,18 +139,20 @@ the gates):
     make test
 
 `.ci/run` installs what it needs, runs the tests and then `signoff run` on each
-configuration in `signoff/`. The whole run took 45 minutes on 8 cores (344 CPU
-minutes), against an aim of 30.
+configuration in `signoff/`, and prints its wall and CPU minutes. The crossing
+runs, outside CI, are made by `make crossings` and written to
+doc/crossings.rst.
 
-## 5 Layout of the project
+## 6 Layout of the project
 
 | Path | Contents |
 |---|---|
 | spice/ | One block a file; delay_cell to ocpuf |
 | rtl/ | lap_counter.sv |
-| benches/ | ring and startup decks; puf, stage and logic command benches |
+| benches/ | ring and startup decks; puf (also nominal and gates), stage and logic command benches |
 | measure/ | Measurement code that turns waveforms into figures |
-| scripts/ | Synthesis script, gate-netlist to SPICE converter, figure generator |
+| scripts/ | Synthesis script, gate-netlist to SPICE converter, figure generator, crossing runs |
+| crossings/ | Configuration of the crossing corners, outside CI |
 | signoff/ | Configuration, locked limits and the pending list |
 | tests/ | pytest tests, Icarus testbench, cases |
 | doc/ | Datasheet, design review, design failures, figures |
