@@ -129,6 +129,7 @@ The following table lists the cases of the second reading.
      - Serious
      - Fixed. The reference counts falls of n1 in the waveform, and the
        expected COUNT and OVERFLOW follow from it, THRESH and the collapse.
+       LAPCLK is taken from the tap inverter of n1 itself.
      - tests/test_measure_puf.py, dead LAPCLK case.
    * - S3
      - The model's delays have no per-cell supply sensitivity, so the error
