@@ -97,7 +97,7 @@ logic-test: $(GATES)
 
 # Each block's shortest bench once at the crossings of the specification's
 # ranges; writes doc/crossings.rst. CROSSING_BENCHES narrows the set.
-CROSSING_BENCHES ?= ring startup stage gates
+CROSSING_BENCHES ?= ring free_run startup stage gates
 
 crossings:
 	$(PYTHON) scripts/crossings.py --jobs 2 --benches $(CROSSING_BENCHES)

@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT))
 from measure import liberty                     # noqa: E402
 from measure import puf as puf_measure          # noqa: E402
 from measure.waveform import WaveformError      # noqa: E402
+from corner_header import HeaderError, fixed_seed, typical_header  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Timing, one challenge a run
@@ -46,8 +47,10 @@ FOOTER  = "@n.xdut.xarray.xs0.xc0.xmf.nsg13_lv_nmos[delvto]"
 # macro needs gmin and source stepping at ss_cold and can stall for minutes.
 # The whole macro stops on 'timestep too small' at ngspice's default
 # truncation tolerance, so the first try tightens it. A run that still
-# stops is repeated once with a tighter reltol as well.
-OPTIONS = ["method=gear trtol=1", "method=gear trtol=1 reltol=1e-4"]
+# stops is repeated once with a tighter reltol as well. KLU factors the
+# matrix in a third of the time of the default solver, about a tenth of the
+# run.
+OPTIONS = ["method=gear trtol=1 klu", "method=gear trtol=1 reltol=1e-4 klu"]
 
 # ----------------------------------------------------------------------------
 # Co-simulated counter
@@ -65,8 +68,11 @@ LOAD_LENGTH  = 0.13e-6
 # ----------------------------------------------------------------------------
 # The sample's seed picks a fixed mismatch seed and challenge that collapse at
 # ss_cold, so that LAPCLK carries the narrowing laps of a collapse into the
-# standard cells at every corner.
-GATES_RUNS = {1: (1, 0xa5c3e1), 2: (2, 0xa5c3e1)}
+# standard cells at every corner. Both collapse within seven laps at tt and
+# at ss_cold in the puf bench (seed 1 with a5c3e1 after 4 and 5 laps, seed 2
+# with 6e2ab5 after 7), which keeps the transistor-level counter's runs short;
+# seed 2 with a5c3e1 ran 14 laps at ss_cold and cost 1220 CPU s.
+GATES_RUNS = {1: (1, 0xa5c3e1), 2: (2, 0x6e2ab5)}
 
 
 class BenchError(Exception):
@@ -79,39 +85,6 @@ def challenges(path=ROOT / "tests/cases/challenges.txt"):
     if not values or any(value >= 1 << 24 for value in values):
         raise BenchError(f"{path}: expected 24-bit hex challenges")
     return values
-
-
-def typical_header(text, keep_mismatch=True):
-    """The typical corner's header, with the seed of the given one."""
-    mismatch = r"\2" if keep_mismatch else ""
-    rules = [
-        (r"(cornerMOS[lh]v\.lib mos_)[a-z]+(_mismatch)?$", r"\1tt" + mismatch),
-        (r"(cornerRES\.lib res_)[a-z]+(_mismatch)?$", r"\1typ" + mismatch),
-        (r"(cornerCAP\.lib cap_)[a-z]+(_mismatch)?$", r"\1typ" + mismatch),
-        (r"(cornerHBT\.lib hbt_)[a-z]+(_mismatch)?$", r"\1typ" + mismatch),
-        (r"(cornerDIO\.lib dio_)\w+$", r"\1tt"),
-        (r"^\.temp .*$", ".temp 27"),
-        (r"^\.param vdd=.*$", ".param vdd=1.2"),
-        (r"^\.param vddd=.*$", ".param vddd=1.2"),
-    ]
-    lines = text.splitlines()
-    for pattern, replacement in rules:
-        hits = [i for i, line in enumerate(lines) if re.search(pattern, line)]
-        if not hits:
-            raise BenchError(f"header has no line matching {pattern}")
-        for i in hits:
-            lines[i] = re.sub(pattern, replacement, lines[i])
-    if not any(line.startswith(".option seed=") for line in lines):
-        raise BenchError("header carries no seed")
-    return "\n".join(lines) + "\n"
-
-
-def fixed_seed(text, seed):
-    """The header with its mismatch seed replaced."""
-    header, count = re.subn(r"^\.option seed=\d+", f".option seed={seed}", text, flags=re.M)
-    if count != 1:
-        raise BenchError(f"the header carries {count} seed lines, expected one")
-    return header
 
 
 def pdk_root():
@@ -452,6 +425,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, WaveformError, subprocess.TimeoutExpired) as error:
+    except (BenchError, HeaderError, WaveformError, subprocess.TimeoutExpired) as error:
         print(f"puf bench failed: {error}", file=sys.stderr)
         sys.exit(1)

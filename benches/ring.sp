@@ -1,53 +1,6 @@
-* OCPUF free-running ring, nominal devices
+* OCPUF ring, period and launch skew over the first laps, nominal devices
 
-* ============================================================================
-* Include
-* ============================================================================
-.include spice/ring_stage.sp
-.include spice/delay_array.sp
-.include spice/tap_buffer.sp
-.include spice/phase_gen.sp
-
-* ============================================================================
-* Parameters
-* ============================================================================
-.param vdd     = 1.2
-.param t_en    = 1n
-.param t_fall  = 1.5u
-.param t_stop  = 2.05u
-
-* ============================================================================
-* Sources
-* ============================================================================
-vdda  vdda_pin 0 {vdd}
-rdda  vdda_pin vdda 2
-cdda  vdda 0 200p
-* The bias has more than one operating point with EN high, so EN starts low
-* and the bias settles from its own start-up before CLK falls.
-venp  en_pin   0 pwl(0 0 {t_en} 0 {t_en + 1n} {vdd})
-ren   en_pin   en 1k
-vclkp clk_pin  0 pwl(0 {vdd} {t_fall} {vdd} {t_fall + 1n} 0)
-rclk  clk_pin  clk 200
-vhalt halt     0 0
-vchal chal     0 0
-
-* ============================================================================
-* DUT
-* ============================================================================
-xbias  en vbn vdda 0 ctat_bias
-xphase clk en halt vbn smp clr rst rstb ev rst4 ev4 vdda 0 phase_gen
-xarray n0 n1 n2 n3 n4 n5 n6 n7 vbn
-+ chal chal chal chal chal chal chal chal chal chal chal chal
-+ chal chal chal chal chal chal chal chal chal chal chal chal
-+ ev ev ev ev ev4 ev ev ev vdda 0 delay_array
-xinject n0 n1 n2 n3 n4 n5 n6 n7 rst rstb rst4 vdda 0 edge_injector
-xtaps n0 n1 n2 n3 n4 n5 n6 n7 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 lapclk
-+ vdda 0 tap_buffer
-xsample tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 smp q0 q1 q2 q3 q4 q5 q6 q7
-+ vdda 0 collapse_sampler
-
-* Counter clock pins, about ten flop clock inputs
-clap lapclk 0 43f
+.include benches/ring_circuit.sp
 
 * ============================================================================
 * Analysis
@@ -56,14 +9,15 @@ clap lapclk 0 43f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option method=gear
+option method=gear klu
 save v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) v(vbn)
-* The run starts from zero, like the whole macro, because the ring stops on
-* 'timestep too small' after the release at the default reltol. Rows start
-* 50 ns before CLK falls, and measure.ring counts the release from the first
-* row.
-option trtol=1 reltol=1e-4
-tran 100p 2.05u 1.45u 2n uic
+* The run starts from zero, like the whole macro, at reltol 1e-4 and with
+* steps of at most 2 ns, at which the ring does not stop on 'timestep too
+* small' after the release. Rows start 50 ns before CLK falls, and
+* measure.ring counts the release from the first row. The 130 ns after the
+* release hold six laps at ss_cold and 1.08 V, where a lap takes 21.4 ns.
+option trtol=7 reltol=1e-4
+tran 100p 1.63u 1.45u 2n uic
 meas tran vbn_v find v(vbn) at=1.49u
 wrdata ring.txt v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7)
 .endc

@@ -11,6 +11,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from corner_header import HeaderError, typical_header  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 
 CHAINS  = 6             # chains run side by side in one deck
@@ -109,7 +112,7 @@ def deck(header, netlist, vdd):
         lines.append(f"xinj{group} {nodes} low rstb low vdda 0 edge_injector")
 
     # Analysis
-    lines += [".control", "set num_threads=1", "option method=gear",
+    lines += [".control", "set num_threads=1", "option method=gear klu",
               "save " + " ".join(f"v({node(chain, index)})" for chain in range(CHAINS)
                                  for index in range(LENGTH))]
     lines.append(f"tran 0.05n {stop_time():.4g} 0 0.25n")
@@ -120,30 +123,6 @@ def deck(header, netlist, vdd):
                              f"when v({node(chain, index)})={half:.6g} {edge}=1")
     lines += [f"print {name}" for name in probes()]
     lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def typical_header(text):
-    """The typical corner's header, with the seed and mismatch of the given one."""
-    rules = [
-        (r"(cornerMOS[lh]v\.lib mos_)[a-z]+(_mismatch)$", r"\1tt\2"),
-        (r"(cornerRES\.lib res_)[a-z]+(_mismatch)$", r"\1typ\2"),
-        (r"(cornerCAP\.lib cap_)[a-z]+(_mismatch)$", r"\1typ\2"),
-        (r"(cornerHBT\.lib hbt_)[a-z]+(_mismatch)$", r"\1typ\2"),
-        (r"(cornerDIO\.lib dio_)\w+$", r"\1tt"),
-        (r"^\.temp .*$", ".temp 27"),
-        (r"^\.param vdd=.*$", ".param vdd=1.2"),
-        (r"^\.param vddd=.*$", ".param vddd=1.2"),
-    ]
-    lines = text.splitlines()
-    for pattern, replacement in rules:
-        hits = [i for i, line in enumerate(lines) if re.search(pattern, line)]
-        if not hits:
-            raise BenchError(f"header has no line matching {pattern}")
-        for i in hits:
-            lines[i] = re.sub(pattern, replacement, lines[i])
-    if not any(line.startswith(".option seed=") for line in lines):
-        raise BenchError("header carries no seed")
     return "\n".join(lines) + "\n"
 
 
@@ -340,6 +319,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, subprocess.TimeoutExpired) as error:
+    except (BenchError, HeaderError, subprocess.TimeoutExpired) as error:
         print(f"stage bench failed: {error}", file=sys.stderr)
         sys.exit(1)

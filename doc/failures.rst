@@ -240,6 +240,23 @@ counter co-simulated in Icarus, 1 in 4 still stops. The ring bench with the
 averaging release (entry 16) stopped in the same way. The cause is not found, and the repeat
 stays.
 
+The ring bench without mismatch at tt was then run to 2.05 us with one
+change at a time from reltol 1e-4 (a run each, ngspice 45). Every run at
+reltol 1e-3 or 3e-4 stopped between 1.53 and 2.04 us, 30 to 530 ns after the
+release, at node vdda: with gear or trapezoidal integration, trtol 1 or 7,
+steps of at most 2 or 20 ns, the pin resistance at 2 ohm or 1 mohm, gmin
+1e-10, itl4 100, cshunt 1e-17 or 1e-15 or gshunt 1e-12 in the netlist, and
+with both MIM capacitors of phase_gen and the one of ctat_bias replaced by
+ideal capacitors of the same value. With the supply pin tied straight to
+the source, the run stopped at node clk, the next node fed through a
+resistor. itl4 and the shunts left the run unchanged to the iteration, so
+the step is not cut for want of Newton iterations. At reltol 1e-4 every run
+went through (gear, trtol 1 or 7, steps of 2 or 20 ns). So the ring benches
+keep reltol 1e-4, and the whole-macro benches keep their repeat at reltol
+1e-4. Trapezoidal integration cut the CPU time of a whole-macro challenge
+by a third at tt, but stopped in two of three runs of one challenge at
+ss_cold (1 ohm and 1 mohm pins), and was not taken.
+
 18 Counter power in the co-simulation
 =====================================
 

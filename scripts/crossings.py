@@ -26,7 +26,10 @@ CORNERS = [
 BENCHES = [
     ("ring",    "ring, phase_gen, tap_buffer, edge_injector", ["--at", "vdd"],
      ["vbn_v", "period_ns", "launch_skew_signed_ns", "drift_ns_per_lap",
-      "laps", "collapsed"]),
+      "laps"]),
+    ("free_run", "ring without mismatch, 500 ns after release", [],
+     ["vbn_v", "launch_skew_signed_ns", "drift_ns_per_lap", "laps",
+      "collapsed"]),
     ("startup", "ctat_bias", [],
      ["vbn_v", "ibias_ua", "settle_us"]),
     ("stage",   "delay_cell", [],

@@ -160,7 +160,7 @@ def test_typical_header_keeps_seed_and_mismatch():
 
 def test_typical_header_refuses_a_header_without_corner_lines():
     text = (CASES / "stage_header_ss_cold.spice").read_text()
-    with pytest.raises(stage.BenchError):
+    with pytest.raises(stage.HeaderError):
         stage.typical_header(text.replace("mos_ss_mismatch", "mos_ss"))
-    with pytest.raises(stage.BenchError):
+    with pytest.raises(stage.HeaderError):
         stage.typical_header(text.replace(".option seed=1 method=gear", ".option method=gear"))
