@@ -10,7 +10,6 @@ import resource
 import subprocess
 import sys
 from collections import defaultdict
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -46,11 +45,15 @@ FOOTER  = "@n.xdut.xarray.xs0.xc0.xmf.nsg13_lv_nmos[delvto]"
 # The run starts from zero (uic), because the operating point of the whole
 # macro needs gmin and source stepping at ss_cold and can stall for minutes.
 # The whole macro stops on 'timestep too small' at ngspice's default
-# truncation tolerance, so the first try tightens it. A run that still
-# stops is repeated once with a tighter reltol as well. KLU factors the
-# matrix in a third of the time of the default solver, about a tenth of the
-# run.
-OPTIONS = ["method=gear trtol=1 klu", "method=gear trtol=1 reltol=1e-4 klu"]
+# truncation tolerance, so the first try tightens it. About one run in five
+# still stops, at a point that moves with the step sequence (OCPUF design
+# failures, "Whole-macro runs stop on the time step"). Such a run is
+# repeated at reltol 8e-4, which takes other steps at about the same cost,
+# and then at reltol 1e-4, which has not stopped yet and costs 2.5 times as
+# much. KLU factors the matrix in a third of the time of the default solver,
+# about a tenth of the run.
+OPTIONS = ["method=gear trtol=1 klu", "method=gear trtol=1 reltol=8e-4 klu",
+           "method=gear trtol=1 reltol=1e-4 klu"]
 
 # ----------------------------------------------------------------------------
 # Co-simulated counter
@@ -229,8 +232,20 @@ def cosim_counter(image, loads, vddd):
 
 
 def clock_limit(process, vdd, cell):
-    """Minimum pulse widths of the counter's clock pin at the corner."""
-    path = liberty.library_file(pdk_root(), process, vdd)
+    """Minimum pulse widths of the counter's clock pin at the corner.
+
+    The kit characterises its cells at slow 1.08 V, typical 1.2 V and fast
+    1.32 V only. Where the ranges of the specification cross (ss at 1.32 V,
+    ff at 1.08 V) the slow 1.08 V library stands in: its minimum pulse widths
+    on the flop's clock are the largest of the three, and equal at slow
+    input edges.
+    """
+    try:
+        path = liberty.library_file(pdk_root(), process, vdd)
+    except WaveformError:
+        path = liberty.library_file(pdk_root(), "ss", 1.08)
+        print(f"puf bench: the kit has no Liberty file for {process} at {vdd:g} V; the minimum "
+              f"pulse widths of {path.name} stand in", file=sys.stderr)
     return liberty.pulse_limit(path, cell, CLOCK_PIN), path
 
 
@@ -343,14 +358,17 @@ def counter_view(folder, gates, vddd):
 
 
 def run_set(folder, header_text, words, process, vdd, vddd, gates=False):
-    """All challenges at one corner, one ngspice run each, side by side."""
+    """All challenges at one corner, one ngspice run each, one after another.
+
+    A bench is then one ngspice process, and the sign-off command's -j sets how
+    many share the machine. With four runs a bench side by side, more ngspice
+    processes than cores ran, and one challenge at tt took 114 CPU s; eight
+    copies of the same run side by side on eight cores took 64 to 76 s each.
+    """
     counter, clock_cell = counter_view(folder, gates, vddd)
     limit, _ = clock_limit(process, vdd, clock_cell)
-    with ThreadPoolExecutor(len(words)) as pool:
-        jobs = [pool.submit(simulate, folder / f"challenge_{k}", header_text, counter, word,
-                            vdd, vddd, limit)
-                for k, word in enumerate(words)]
-        results = [job.result() for job in jobs]
+    results = [simulate(folder / f"challenge_{k}", header_text, counter, word, vdd, vddd, limit)
+               for k, word in enumerate(words)]
     cycles, powers, retries, footers, points = zip(*results)
     if len(set(footers)) != 1:
         raise BenchError(f"{folder}: the challenges drew different mismatch")

@@ -1,7 +1,7 @@
 * OCPUF free-running ring, nominal devices: the circuit of the ring benches
 *
-* Included by ring.sp (period and launch skew, a few laps) and free_run.sp
-* (500 ns of free running); each deck holds its own analysis.
+* benches/ring.py writes the deck around it, with the corner's header (which
+* sets vdd) and the analysis of a short run or of 500 ns of free running.
 
 * ============================================================================
 * Include
@@ -14,7 +14,6 @@
 * ============================================================================
 * Parameters
 * ============================================================================
-.param vdd     = 1.2
 .param t_en    = 1n
 .param t_fall  = 1.5u
 

@@ -257,6 +257,13 @@ keep reltol 1e-4, and the whole-macro benches keep their repeat at reltol
 by a third at tt, but stopped in two of three runs of one challenge at
 ss_cold (1 ohm and 1 mohm pins), and was not taken.
 
+The stops of the whole-macro benches come at points that move with the
+step sequence. The gates bench's run of seed 2 with challenge 6e2ab5 at
+ss_cold stopped at 1.657 us at reltol 1e-3 after 245 CPU s, and its repeat at
+reltol 1e-4 took 490 s; the same deck at reltol 8e-4 ran through in 189 s.
+The whole-macro benches therefore repeat a stopped run at reltol 8e-4 first,
+and at reltol 1e-4 only if that stops too.
+
 18 Counter power in the co-simulation
 =====================================
 

@@ -38,7 +38,7 @@ BENCHES = [
      ["errors"]),
 ]
 
-FIGURES = re.compile(r"^(\w+) (\S+?)(?: vdd=\S+)?: (.*)$")
+FIGURES = re.compile(r"^(\w+) (\S+?)(?: vdd=\S+)?(?: mismatch)?: (.*)$")
 ROW     = re.compile(r"^row (\w+), ([^:]+): (.*)$")
 
 
