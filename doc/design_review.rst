@@ -97,8 +97,9 @@ The following table lists the faults of the first review.
    * - R10
      - Non-collapsing cycles make a puf run take about 7 minutes.
      - Moderate
-     - HALT caps the active time. Each challenge is its own ngspice run, and
-       the four run side by side.
+     - HALT caps the active time. Each challenge is its own ngspice run. A
+       bench runs its challenges one after another, and the sign-off command
+       runs as many benches side by side as the machine has cores.
      - The first puf run is timed in the README, with the CI time.
 
 3 Second review

@@ -271,3 +271,40 @@ With the counter in Icarus, VDDD no longer carries the counter's own
 switching. On a halted challenge at tt the counter drew 2.2 uW as standard
 cells and 0.25 uW in the co-simulation (25.2 against 23.3 uW in all). The
 gates bench, with the counter as transistors, prints the whole power.
+
+19 The CI's CPU time
+====================
+
+The CI run of commit 9590138 took 278 CPU minutes against an aim of 150 and
+a ceiling of 200; with the ring bench started from zero at reltol 1e-4
+(commit 3e13387) it would have taken about 340. The levers, in the order
+they were tried:
+
+- The counter co-simulated in Icarus, and the taps taken through inverters:
+  one puf seed of four challenges at tt went from 1515 to 369 CPU s.
+- Solver options, one run each of one challenge at tt and ss_cold:
+  trapezoidal integration cut a run by a third but stopped in two of three
+  runs at ss_cold; KLU cut it by a tenth (a fifth on the ring); reltol
+  2e-3 by 7%; abstol 1e-10 with vntol 1e-5 by 5%; trtol, itl4 and gear
+  orders above 2 left it unchanged to the iteration, and a longer first
+  step changed it by under 2%. KLU was taken.
+- The ring bench ran 550 ns after the release nine times, at three corners
+  and two more supplies. The period and the launch skew need six laps, so
+  the ring bench now stops 130 ns after the release, and the free run of
+  500 ns runs once a corner, for nominal_no_collapse alone.
+- The gates bench's second seed ran 14 laps at ss_cold, and its repeat at
+  reltol 1e-4 took 1220 CPU s; a challenge of the same seed that collapses
+  after 7 laps takes its place. A stopped whole-macro run is repeated at
+  reltol 8e-4 before reltol 1e-4.
+- The puf bench ran its four challenges side by side, so the CI put up to
+  four times as many ngspice processes as cores on the machine. One
+  challenge took 114 CPU s there, and 64 to 76 s as one of eight copies on
+  eight cores. Each bench now runs one ngspice process at a time, and the
+  CI runs as many benches as there are cores.
+
+What stays is the whole macro itself: a challenge costs 6 to 10 CPU s a
+lap of the ring (about 250 time points of about five Newton iterations, each
+evaluating some 850 PSP devices), plus about 15 s to read the deck and
+settle the bias. The locked rows ask for 4 seeds of 4 challenges at three
+corners and a golden rerun at tt of each seed away from typical: 80 runs of
+the whole macro, 90 to 150 CPU minutes on their own.

@@ -149,7 +149,7 @@ doc/crossings.rst.
 |---|---|
 | spice/ | One block a file; delay_cell to ocpuf |
 | rtl/ | lap_counter.sv |
-| benches/ | ring and startup decks; puf (also nominal and gates), stage and logic command benches |
+| benches/ | startup deck; ring (also free_run), puf (also nominal and gates), stage and logic command benches, and the ring circuit they share |
 | measure/ | Measurement code that turns waveforms into figures |
 | scripts/ | Synthesis script, gate-netlist to SPICE converter, figure generator, crossing runs |
 | crossings/ | Configuration of the crossing corners, outside CI |
