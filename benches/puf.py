@@ -44,15 +44,15 @@ FOOTER  = "@n.xdut.xarray.xs0.xc0.xmf.nsg13_lv_nmos[delvto]"
 
 # The run starts from zero (uic), because the operating point of the whole
 # macro needs gmin and source stepping at ss_cold and can stall for minutes.
-# The whole macro stops on 'timestep too small' at ngspice's default
-# truncation tolerance, so the first try tightens it. About one run in five
-# still stops, at a point that moves with the step sequence (OCPUF design
-# failures, "Whole-macro runs stop on the time step"). Such a run is
-# repeated at reltol 8e-4, which takes other steps at about the same cost,
-# and then at reltol 1e-4, which has not stopped yet and costs 2.5 times as
-# much. KLU factors the matrix in a third of the time of the default solver,
-# about a tenth of the run.
-OPTIONS = ["method=gear trtol=1 klu", "method=gear trtol=1 reltol=8e-4 klu",
+# Runs stop on 'timestep too small' at a point that moves with the step
+# sequence (OCPUF design failures, "Whole-macro runs stop on the time step"):
+# at reltol 1e-3 6 of the 32 corner and typical runs of the CI of commit
+# 798bbc8 stopped, and none of the same 32 decks at reltol 8e-4, which cost
+# 2% more on the 26 that ran through at both. A stopped run is repeated at
+# reltol 1e-3, which takes other steps, and then at reltol 1e-4, which costs
+# 2.5 times as much. KLU factors the matrix in a third of the time of the
+# default solver, about a tenth of the run.
+OPTIONS = ["method=gear trtol=1 reltol=8e-4 klu", "method=gear trtol=1 klu",
            "method=gear trtol=1 reltol=1e-4 klu"]
 
 # ----------------------------------------------------------------------------

@@ -261,8 +261,12 @@ The stops of the whole-macro benches come at points that move with the
 step sequence. The gates bench's run of seed 2 with challenge 6e2ab5 at
 ss_cold stopped at 1.657 us at reltol 1e-3 after 245 CPU s, and its repeat at
 reltol 1e-4 took 490 s; the same deck at reltol 8e-4 ran through in 189 s.
-The whole-macro benches therefore repeat a stopped run at reltol 8e-4 first,
-and at reltol 1e-4 only if that stops too.
+In the CI run of commit 798bbc8, 12 of the 80 puf runs, one of the four
+nominal runs and one of the six gates runs stopped at reltol 1e-3; the stopped
+tries alone took 25 CPU minutes. Of the 32 puf decks at tt and at ss_cold,
+6 stopped at reltol 1e-3 and none at reltol 8e-4, which cost 2% more on the
+26 that ran through at both. The whole-macro benches therefore take reltol
+8e-4 first, then reltol 1e-3, and reltol 1e-4 only if both stop.
 
 18 Counter power in the co-simulation
 =====================================
