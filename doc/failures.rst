@@ -305,10 +305,15 @@ they were tried:
   challenge took 114 CPU s there, and 64 to 76 s as one of eight copies on
   eight cores. Each bench now runs one ngspice process at a time, and the
   CI runs as many benches as there are cores.
+- The CI of commit 798bbc8, with the levers above, took 223 CPU minutes, 25
+  of them in runs that stopped and were repeated. Taking reltol 8e-4 first
+  (see "Whole-macro runs stop on the time step") brought the CI of commit eb2ab0c to 180: puf 93, gates 26,
+  free_run 21, ring 13, stage 12, nominal 10.
 
 What stays is the whole macro itself: a challenge costs 6 to 10 CPU s a
 lap of the ring (about 250 time points of about five Newton iterations, each
 evaluating some 850 PSP devices), plus about 15 s to read the deck and
 settle the bias. The locked rows ask for 4 seeds of 4 challenges at three
 corners and a golden rerun at tt of each seed away from typical: 80 runs of
-the whole macro, 90 to 150 CPU minutes on their own.
+the whole macro, 93 CPU minutes on their own. The aim of 150 is missed by
+30 minutes and stays open; the ceiling of 200 is kept.

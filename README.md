@@ -52,73 +52,74 @@ The macro has the ports below.
 
 The table gives the figures of the schematic with estimated wire loads; none
 is from a model or an extracted layout yet. Unless marked otherwise, every
-figure is from the CI run of commit 9590138 on a clean clone
-(`signoff run signoff/ocpuf.toml`, 2026-12-23). That run failed on two
-causes: one puf seed at tt (seed 2, also the golden rerun of seed 2 at the
-other corners) stopped the measurement on repeated time values, and the ring
-bench stopped on 'timestep too small' at tt. Commit 3e13387 writes the puf
-record with 15 digits and starts the ring bench from zero at reltol 1e-4. Its
-ring figures below (marked r) are from the ring bench's decks of that commit
-run at tt, ss_cold and ff_hot at the nominal supply. The whole CI of commit
-3e13387 was not finished here. A seed is one sample of the kit's mismatch.
+figure is from the CI run of commit eb2ab0c on a clean clone with an empty
+HOME (`.ci/run`, 2026-12-24), whose sign-off ended SIGNOFF OPEN with every
+failed item on the pending list. A seed is one sample of the kit's mismatch.
 
 | Row | Limit | tt (1.2 V, 27 C) | ss_cold (1.08 V, -40 C) | ff_hot (1.32 V, 125 C) | Status |
 |---|---|---|---|---|---|
-| function_tt: cycles in error | 0 | 0 in seeds 1, 3, 4 (seed 2 not measured) | | | met in 3 seeds |
-| function: cycles in error | 0 | as above | 0 in every seed | 0 in every seed | met in 10 of 12 runs |
+| function_tt: cycles in error | 0 | 0 in every seed | | | met |
+| function: cycles in error | 0 | 0 in every seed | 0 in every seed | 0 in every seed | met |
 | gates_function: cycles in error, counter as standard cells | 0 | 0, 0 | 0, 0 | 0, 0 | met |
-| flips, mean per seed of 4 challenges | 0.25 | 0 | 0 (seeds 1, 3, 4) | 0 (seeds 1, 3, 4) | met where measured |
-| power (uW), puf bench | 80 | 31.2 to 32.3 | (20.1 to 21.6) | (53.7 to 57.5) | met |
-| power (uW), gates bench | | (26.1, 42.6) | (19.2, 28.0) | (45.3, 74.9) | printed |
-| period (ns), nominal supply (r) | 5 to 25 | 14.30 | 21.39 | 10.17 | met |
-| period (ns) at 1.08 / 1.32 V | 5 to 25 | 15.81 / not measured | 21.40 / 16.87 | 11.15 / 10.07 | see text |
+| flips, mean per seed of 4 challenges | 0.25 | 0 | 0 | 0 | met |
+| power (uW), puf bench | 80 | 30.8 to 32.3 | (20.1 to 21.6) | (53.6 to 57.0) | met |
+| power (uW), gates bench | | (26.1, 30.2) | (19.2, 20.7) | (45.3, 57.0) | printed |
+| period (ns), nominal supply | 5 to 25 | 14.30 | 21.39 | 10.17 | met |
+| period (ns) at 1.08 / 1.32 V | 5 to 25 | 15.82 / 13.30 | 21.39 / 16.84 | 11.32 / 10.17 | met |
 | startup (us), EN step / 10 us supply ramp | 10 | 0.31 / 6.52 | 0.55 / 7.62 | 1.42 / 5.63 | met |
-| launch_skew (ns), project row (r) | 0.1 | 0.211 | 0.199 | 0.194 | pending |
-| nominal_no_collapse, project row (r) | 0 | 0 (38 laps) | 0 (25 laps) | 1 (after 22 laps) | pending |
+| launch_skew (ns), project row | 0.1 | 0.221 | 0.190 | 0.191 | pending |
+| nominal_no_collapse, free run of 500 ns | 0 | 0 (38 laps) | 0 (25 laps) | 1 (after 35 laps) | pending |
 | nominal_halt: challenges halted without mismatch | 4 | 4, at 46.3 uW | | | met |
 | footer_share, own footer, 2 x 60 draws | 0.8 | 0.853, 0.845 | (0.649, 0.715) | (0.763, 0.813) | met |
 | footer_share_both, own and previous footer | 0.8 | 0.871, 0.865 | 0.879, 0.894 | 0.775, 0.810 | pending |
 | tg_share, beyond both footers | | (-0.004, -0.002) | (-0.001, -0.001) | (-0.002, -0.003) | printed |
 | sign changes against tt, 30 pairs a sample | | | (5, 2) | (2, 1) | printed |
 | logic_reset: unknown outputs in Icarus | 0 | 0 | | | met |
-| fault_circuit_transistor caught by startup | | | 10.53 us at ss_cold | | met |
+| fault_circuit_transistor caught by startup | | | caught | | met |
 
 Figures in parentheses are printed but not judged. The puf bench also prints
-the SMP to RST delay (at least 0.76 ns, at ff_hot), the narrowest LAPCLK pulse
-(0.60 ns at ff_hot, against the flip-flop's minimum pulse width) and the
-footer's mismatch draw, which is the same at the corner and in its golden run
-for every seed. The power of the puf bench leaves out the counter's internal
-switching, which runs in Icarus; the gates bench, with the counter as
-transistors, includes it. The model rows (bit error rate, discard,
-uniqueness, uniformity, agreement), the logic's bench around the model and the
-flow's rows are not built yet and stand in `signoff/pending`.
+the SMP to RST delay, the narrowest LAPCLK pulse against the flip-flop's
+minimum pulse width, and the footer's mismatch draw, which is the same at the
+corner and in its golden run for every seed. The power of the puf bench
+leaves out the counter's internal switching, which runs in Icarus; the gates
+bench, with the counter as transistors, includes it. The crossing corners of
+the specification's ranges are in Crossing corners (`make crossings`, commit
+dc5bc46 with uncommitted changes): startup and the gates bench met their rows
+at all four; the launch skew, the free run at ff with wcs passives at 1.32 V
+and the share of both footers at the two ff crossings missed theirs, as at
+the sign-off corners, and stand in `signoff/pending`. The model rows (bit
+error rate, discard, uniqueness, uniformity, agreement), the logic's bench
+around the model and the flow's rows are not built yet and stand in
+`signoff/pending`.
 
 ## 4 CPU time
 
-The CI of commit 9590138 printed the following lines.
+The CI of commit eb2ab0c printed the following lines (8 cores).
 
-    ci_minutes = 49
-    ci_cpu_minutes = 278
+    ci_minutes = 28
+    ci_cpu_minutes = 180
 
-That is over the aim of 150 CPU minutes and the ceiling of 200, and the ring
-bench of commit 3e13387 takes 6 to 10 CPU minutes a run where it took about 2.
-The item stands in `signoff/pending`. The table gives the CPU time of one puf
-seed (4 challenges, seed 1), timed by running benches/puf.py on the working
-tree that became commit 9590138, with each lever added in turn. The machine
-was shared, so the figures vary by about 10%.
+That is over the aim of 150 CPU minutes and under the ceiling of 200; the
+item stands in `signoff/pending`. The CI of commit 9590138 had taken 278 CPU
+minutes, and that of commit 798bbc8, with every lever below but the first
+reltol, 223. The sign-off's own time by bench, from the ngspice logs and run
+folders of the CI of commit eb2ab0c: puf 93 minutes (80 runs, none stopped),
+gates 26 (one run stopped twice and ran through at reltol 1e-4), free_run 21,
+ring 13, stage 12, nominal 10.
+
+One puf seed of four challenges, with its golden rerun at tt away from
+typical:
 
 | Variant | tt CPU s | ss_cold CPU s |
 |---|---|---|
-| Counter as standard cells (before) | 1515, and one run repeated | 2589, and three runs repeated |
-| Counter co-simulated in Icarus | 369 | not timed alone |
-| With option klu | 369 | not timed |
-| With the default trtol | 325 | not timed |
-| Started from an operating point (dropped, gmin stepping in every run) | 485 | not timed |
-| Largest step 20 ns (kept) | 312 | 541, one run repeated |
+| Counter as standard cells, challenges side by side (before) | about 1500 | not finished alone |
+| Counter co-simulated in Icarus, challenges side by side, CI of commit 9590138 | 403 to 635 | 428 to 862, golden not counted |
+| KLU, challenges one after another, reltol 1e-3 first, CI of commit 798bbc8 | 340 to 449 | 745 to 878 with golden |
+| Reltol 8e-4 first, CI of commit eb2ab0c (after) | 283 to 292 | 584 to 618 with golden |
 
-The saved nodes were already limited to the probes, so that lever was not
-timed. In the CI run of commit 9590138 a seed took 403 to 635 CPU s at tt and
-428 to 862 s at ss_cold.
+The levers and the trials that were not taken are in OCPUF design failures,
+"The CI's CPU time". What stays is the whole macro: the locked rows ask for
+80 whole-macro runs of some 850 PSP devices, 93 CPU minutes on their own.
 
 ## 5 Use
 
@@ -140,8 +141,8 @@ the gates):
 
 `.ci/run` installs what it needs, runs the tests and then `signoff run` on each
 configuration in `signoff/`, and prints its wall and CPU minutes. The crossing
-runs, outside CI, are made by `make crossings` and written to
-doc/crossings.rst.
+runs, outside CI, are made by `make crossings` and written to the document
+Crossing corners in doc/.
 
 ## 6 Layout of the project
 
