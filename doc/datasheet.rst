@@ -24,13 +24,13 @@ adjacent latched taps are equal. Once the count exceeds THRESH, HALT puts the
 ring back into reset for the rest of the cycle.
 
 Figure 1 shows the first laps of a free-running ring without mismatch at
-typical (ring bench at tt and 1.2 V, in the whole sign-off run of the README's
-results table).
+typical (ring bench at tt and 1.2 V, CI run of commit eb2ab0c, drawn by
+scripts/plot_figures.py).
 
 .. image:: figures/ring_first_laps.png
 
 Figure 2 shows one evaluation of the whole macro at typical, with n0, n1,
-LAPCLK and HALT (puf bench at tt, seed 2, challenge a5c3e1, same run). This
+LAPCLK and HALT (puf bench at tt, seed 3, challenge 6e2ab5, same run). This
 challenge has not collapsed after 16 laps, so HALT ends its evaluation after
 17.
 

@@ -22,7 +22,7 @@ NODES = [f"v(n{k})" for k in range(8)]
 def ring_figure(record_path, out, release, span):
     """First laps of the free-running ring, one trace a node."""
     record = waveform.load(record_path, ["time"] + NODES)
-    t = (record["time"] - release) * 1e9
+    t = (record["time"] - record["time"][0] - release) * 1e9
     keep = (t > -2) & (t < span)
     fig, axes = plt.subplots(8, 1, sharex=True, figsize=(6.4, 4.8))
     for k, (axis, name) in enumerate(zip(axes, NODES)):
@@ -36,7 +36,7 @@ def ring_figure(record_path, out, release, span):
 
 def cycle_figure(record_path, out, t_fall, span):
     """One evaluation of the whole macro: n0, n1, LAPCLK and HALT."""
-    names = ["v(xdut.n0)", "v(xdut.n1)", "v(xdut.tap0)", "v(xdut.halt)"]
+    names = ["v(xdut.n0)", "v(xdut.n1)", "v(xdut.lapclk)", "v(xdut.halt)"]
     labels = ["n0", "n1", "LAPCLK", "HALT"]
     record = waveform.load(record_path, ["time"] + names)
     t = (record["time"] - t_fall) * 1e9
@@ -53,7 +53,7 @@ def cycle_figure(record_path, out, t_fall, span):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--ring", type=Path, required=True, help="ring.txt of a ring bench run")
+    parser.add_argument("--ring", type=Path, required=True, help="ring.txt of a ring bench run, released 50 ns after its first row")
     parser.add_argument("--cycle", type=Path, required=True, help="puf.txt of one challenge run")
     parser.add_argument("--out", type=Path, default=ROOT / "doc/figures")
     args = parser.parse_args()
