@@ -19,6 +19,7 @@ from measure import liberty                     # noqa: E402
 from measure import puf as puf_measure          # noqa: E402
 from measure.waveform import WaveformError      # noqa: E402
 from corner_header import HeaderError, fixed_seed, typical_header  # noqa: E402
+import ngspice_run                              # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Timing, one challenge a run
@@ -39,7 +40,6 @@ LOGIC   = "build/logic/lap_counter.sp"
 GATES   = "build/logic/lap_counter.v"
 WRAPPER = "benches/lap_counter_cosim.v"
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell"
-OSDI    = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 FOOTER  = "@n.xdut.xarray.xs0.xc0.xmf.nsg13_lv_nmos[delvto]"
 
 # The run starts from zero (uic), because the operating point of the whole
@@ -313,24 +313,13 @@ def rename(wave):
 def simulate(folder, header_text, counter, word, vdd, vddd, limit):
     """One challenge; returns its cycle, power, retries, footer draw and time points."""
     folder.mkdir(parents=True, exist_ok=True)
-    osdi = pdk_root() / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    (folder / ".spiceinit").write_text("".join(f"osdi '{osdi / name}'\n" for name in OSDI))
+    ngspice_run.spiceinit(folder)
     (folder / "header.spice").write_text(header_text)
-
-    for attempt, options in enumerate(OPTIONS):
-        text = deck(folder / "header.spice", os.environ["SIGNOFF_NETLIST"], counter, word,
-                    vdd, vddd, options)
-        (folder / "puf.sp").write_text(text)
-        with open(folder / "ngspice.log", "w") as log:
-            done = subprocess.run(["ngspice", "-b", "puf.sp"], cwd=folder, stdout=log,
-                                  stderr=subprocess.STDOUT, timeout=MINUTES * 60)
-        log_text = (folder / "ngspice.log").read_text(errors="replace")
-        stopped = "timestep too small" in log_text.lower()
-        if done.returncode == 0 and not stopped and not re.search(r"(?i)\berror\b", log_text):
-            break
-        if not stopped or attempt == len(OPTIONS) - 1:
-            raise BenchError(f"ngspice failed in {folder}, see ngspice.log")
-        (folder / f"ngspice_try{attempt + 1}.log").write_text(log_text)
+    log_text, attempt = ngspice_run.run(
+        folder, "puf.sp",
+        lambda options: deck(folder / "header.spice", os.environ["SIGNOFF_NETLIST"], counter,
+                             word, vdd, vddd, options),
+        OPTIONS, MINUTES)
 
     footer = re.findall(rf"^{re.escape(FOOTER)}\s*=\s*(\S+)", log_text, re.M)
     if len(footer) != 1:
@@ -443,6 +432,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, HeaderError, WaveformError, subprocess.TimeoutExpired) as error:
+    except (BenchError, HeaderError, ngspice_run.NgspiceError, WaveformError,
+            subprocess.TimeoutExpired) as error:
         print(f"puf bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -20,9 +20,9 @@ sys.path.insert(0, str(ROOT))
 
 from measure import ring as ring_measure        # noqa: E402
 from measure.waveform import WaveformError, format_figures, load  # noqa: E402
+import ngspice_run                              # noqa: E402
 
 CIRCUIT = "benches/ring_circuit.sp"
-OSDI    = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 NODES   = [f"v(n{k})" for k in range(8)]
 MINUTES = 40
 
@@ -61,22 +61,11 @@ def deck(header, netlist, stop, options):
 
 
 def simulate(folder, header, netlist, stop):
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    init = ["set norefvalue"] + [f"osdi '{osdi / name}'" for name in OSDI]
-    init.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
-    for attempt, options in enumerate(OPTIONS):
-        (folder / "ring.sp").write_text(deck(header, netlist, stop, options))
-        with open(folder / "ngspice.log", "w") as log:
-            done = subprocess.run(["ngspice", "-b", "ring.sp"], cwd=folder, stdout=log,
-                                  stderr=subprocess.STDOUT, timeout=MINUTES * 60)
-        text = (folder / "ngspice.log").read_text(errors="replace")
-        stopped = "timestep too small" in text.lower()
-        if done.returncode == 0 and not stopped and not re.search(r"(?i)\berror\b", text):
-            return text, attempt
-        if not stopped or attempt == len(OPTIONS) - 1:
-            raise BenchError(f"ngspice failed in {folder}, see ngspice.log")
-        (folder / f"ngspice_try{attempt + 1}.log").write_text(text)
+    ngspice_run.spiceinit(folder, ["set norefvalue",
+                                   f"setcs sourcepath = ( $sourcepath '{ROOT}' )"])
+    return ngspice_run.run(folder, "ring.sp",
+                           lambda options: deck(header, netlist, stop, options),
+                           OPTIONS, MINUTES)
 
 
 def main():
@@ -117,6 +106,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, WaveformError, subprocess.TimeoutExpired) as error:
+    except (BenchError, ngspice_run.NgspiceError, WaveformError, subprocess.TimeoutExpired) as error:
         print(f"ring bench failed: {error}", file=sys.stderr)
         sys.exit(1)

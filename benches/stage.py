@@ -13,6 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from corner_header import HeaderError, typical_header  # noqa: E402
+import ngspice_run                                      # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -20,7 +21,6 @@ CHAINS  = 6             # chains run side by side in one deck
 LENGTH  = 12            # stages a chain: drive, measured, load
 MINUTES = 10
 LEVELS  = ["spice/ring_stage.sp", "spice/tap_buffer.sp"]
-OSDI    = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 # Input pulse, launched from the operating point
 T_RISE  = 3e-9
@@ -133,9 +133,7 @@ def deck(header, netlist, vdd):
 def simulate(folder, header_text, netlist, vdd):
     folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    osdi = Path(pdk, "ihp-sg13g2/libs.tech/ngspice/osdi")
-    (folder / ".spiceinit").write_text("".join(f"osdi '{osdi / name}'\n" for name in OSDI))
+    ngspice_run.spiceinit(folder)
     (folder / "header.spice").write_text(header_text)
     (folder / "stage.sp").write_text(deck(folder / "header.spice", netlist, vdd))
     done = subprocess.run(["ngspice", "-b", "stage.sp"], cwd=folder, capture_output=True,
