@@ -150,7 +150,7 @@ Crossing corners in doc/.
 |---|---|
 | spice/ | One block a file; delay_cell to ocpuf |
 | rtl/ | lap_counter.sv |
-| benches/ | startup deck; ring (also free_run), puf (also nominal and gates), stage and logic command benches, and the ring circuit they share |
+| benches/ | startup deck; ring (also free_run), puf (also nominal and gates), stage and logic command benches; the ring circuit, the typical header and the ngspice run that they share |
 | measure/ | Measurement code that turns waveforms into figures |
 | scripts/ | Synthesis script, gate-netlist to SPICE converter, figure generator, crossing runs |
 | crossings/ | Configuration of the crossing corners, outside CI |
