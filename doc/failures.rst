@@ -316,4 +316,6 @@ evaluating some 850 PSP devices), plus about 15 s to read the deck and
 settle the bias. The locked rows ask for 4 seeds of 4 challenges at three
 corners and a golden rerun at tt of each seed away from typical: 80 runs of
 the whole macro, 93 CPU minutes on their own. The aim of 150 is missed by
-30 minutes and stays open; the ceiling of 200 is kept.
+30 minutes and stays open. The next CI run, of commit bd2990e, repeated the
+same runs with none stopped and took 203 CPU minutes, each run about a tenth
+slower, so the ceiling of 200 is not kept with a margin either.
