@@ -103,7 +103,7 @@ The last CI run, of commit bd2990e (the same benches, with the run helper
 shared), printed `ci_minutes = 33` and `ci_cpu_minutes = 203`: no puf run
 stopped in either, and each run took about a tenth more CPU time, so the
 machine's speed moves the total by about 20 minutes. The total is over the
-aim of 150 CPU minutes and at the ceiling of 200; the item stands in
+aim of 150 CPU minutes and around the ceiling of 200 (180, then 203); the item stands in
 `signoff/pending`. The CI of commit 9590138 had taken 278 CPU
 minutes, and that of commit 798bbc8, with every lever below but the first
 reltol, 223. The sign-off's own time by bench, from the ngspice logs and run
