@@ -71,11 +71,14 @@ LOAD_LENGTH  = 0.13e-6
 # ----------------------------------------------------------------------------
 # The sample's seed picks a fixed mismatch seed and challenge that collapse at
 # ss_cold, so that LAPCLK carries the narrowing laps of a collapse into the
-# standard cells at every corner. Both collapse within seven laps at tt and
-# at ss_cold in the puf bench (seed 1 with a5c3e1 after 4 and 5 laps, seed 2
-# with 6e2ab5 after 7), which keeps the transistor-level counter's runs short;
-# seed 2 with a5c3e1 ran 14 laps at ss_cold and cost 1220 CPU s.
-GATES_RUNS = {1: (1, 0xa5c3e1), 2: (2, 0x6e2ab5)}
+# standard cells at every corner. Both collapse within six laps at every
+# corner (seed 1 with a5c3e1 after 4 to 5 laps, seed 3 with 3b7f02 after 4 to
+# 5), which keeps the transistor-level counter's runs short. Seed 2 with
+# 6e2ab5 (7 laps) stopped on the time step at ss_cold at reltol 8e-4 and
+# 1e-3 in the CI runs of commits eb2ab0c and bd2990e, and cost about 820 and
+# 1010 CPU s there; seed 3 with 3b7f02 took 195 s (OCPUF design failures,
+# "The CI's CPU time").
+GATES_RUNS = {1: (1, 0xa5c3e1), 2: (3, 0x3b7f02)}
 
 
 class BenchError(Exception):

@@ -4,9 +4,14 @@
 # ============================================================================
 #
 # The ring of benches/ring_circuit.sp, released once from a settled bias.
-# The short run holds six laps at the slowest corner and gives the period and
-# the launch skew; --free-run lets the ring run 500 ns after the release, the
-# whole low phase of CLK, and asks whether it still toggles at the end.
+# The short run holds six laps at the slowest corner and gives the period at
+# both ends of the supply range; --free-run lets the ring run 500 ns after the
+# release, the whole low phase of CLK, at the corner's own supply, and gives
+# the launch skew of its first lap and whether it still toggles at the end.
+# Through its first 130 ns the free run takes the short run's steps (the same
+# launch skew at ss_cold and ff_hot in the CI run of commit bd2990e, where
+# neither run was repeated), so the short run is not repeated at the corner's
+# own supply.
 
 import argparse
 import os

@@ -268,6 +268,25 @@ tries alone took 25 CPU minutes. Of the 32 puf decks at tt and at ss_cold,
 26 that ran through at both. The whole-macro benches therefore take reltol
 8e-4 first, then reltol 1e-3, and reltol 1e-4 only if both stop.
 
+What the stop is was then read off the ring bench without mismatch at tt,
+run to 2.05 us at reltol 1e-3 with ngspice's debug output on: before the
+stop, ngspice warned ten times that node vdda is not a number. A Newton
+iterate had turned into NaN, and ngspice starts every smaller step from the
+last iterate, so each cut of the step by eight fails again until the step
+reaches its floor. The node that the message names is the first free node of
+the matrix (vdda, or clk when the supply pin was tied to its source), not
+where the NaN arose. With the kit's three bias resistors replaced by ideal
+ones of the same value, the runs still stopped, at reltol 1e-3, 8e-4 and
+3e-4. A trap on invalid floating-point operations fired inside the kit's
+compiled PSP model at the first time point and hundreds of thousands of
+times in every run, so it could not single out the operation that starts a
+stop. The repeat with other options stays.
+
+In the whole-macro deck, trtol 1 and 7 gave the same steps to the iteration
+(a puf challenge at tt, 2234 time points and 9367 iterations both). With the
+co-simulated counter replaced by fixed outputs, trtol 7 took other steps and
+stopped, so trtol is no lever there.
+
 18 Counter power in the co-simulation
 =====================================
 
@@ -319,3 +338,19 @@ the whole macro, 93 CPU minutes on their own. The aim of 150 is missed by
 30 minutes and stays open. The next CI run, of commit bd2990e, repeated the
 same runs with none stopped and took 203 CPU minutes, each run about a tenth
 slower, so the ceiling of 200 is not kept with a margin either.
+
+Two more levers followed:
+
+- The gates bench's second sample, seed 2 with challenge 6e2ab5, stopped
+  twice at ss_cold in the CI runs of commits eb2ab0c and bd2990e and took
+  about 820 and 1010 CPU s there. Seed 3 with challenge 3b7f02 collapses
+  after 4 to 5 laps at every corner and ran through at each, in 148 to 196
+  CPU s (the gates bench at each corner, one corner a run): the six runs
+  took 16 CPU minutes, against 31 in the CI run of commit bd2990e.
+- The ring bench ran at the corner's own supply for the launch skew and at
+  1.08 and 1.32 V for the period, nine runs. The free run at the corner's
+  own supply takes the same steps through its first lap and gave the same
+  launch skew at ss_cold and ff_hot in that CI run, so the launch_skew row
+  reads the free run, and the ring bench runs six times. The free run at tt
+  stops at 1.911 us at trtol 7 on every run, and its repeat at trtol 1 gives
+  0.211 ns where the short run gave 0.221 ns.
