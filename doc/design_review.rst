@@ -35,9 +35,10 @@ The following table lists the faults of the first review.
      - Every cell is cut from its tree at the leaf level while EV is low. Both
        releases pass through one starved delay cell in phase_gen, and the load
        on stage 4's path lags edge B by about (tf - tr)/2.
-     - Project row launch_skew (ring bench, 0.1 ns at most). Met at tt and
-       ff_hot; missed at ss_cold and listed in signoff/pending. The
-       uniformity row waits for the model.
+     - Project row launch_skew (first lap of the free_run bench, 0.1 ns at
+       most). Missed at every corner, 0.19 to 0.21 ns in the CI run of
+       commit 177e441, and listed in signoff/pending with three attempts.
+       The uniformity row waits for the model.
    * - R2
      - A gap that closes linearly predicts 1.24 to 1.74 times the laps of
        the circuit.
@@ -212,4 +213,7 @@ figures. The following table lists its faults.
        saved nodes timed on one seed at tt and ss_cold. CI aims at 150 CPU
        minutes and must stay under 200.
      - ci_cpu_minutes printed by the CI run and recorded in the README with
-       the CPU time of one puf seed.
+       the CPU time of one puf seed: 180, 203 and 247 in the CI runs of
+       commits eb2ab0c, bd2990e and 177e441, the 80 whole-macro runs alone
+       93 to 149 as the machine's speed went. Open, in signoff/pending
+       (ci_cpu_budget).

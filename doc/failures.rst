@@ -354,3 +354,14 @@ Two more levers followed:
   reads the free run, and the ring bench runs six times. The free run at tt
   stops at 1.911 us at trtol 7 on every run, and its repeat at trtol 1 gives
   0.211 ns where the short run gave 0.221 ns.
+
+The CI run of commit 177e441, with both levers, printed 247 CPU minutes, more
+than before, because the machine ran slower: the same puf deck of seed 1 and
+challenge a5c3e1 at tt took 39.8 s of analysis in the CI run of commit
+bd2990e and 67.2 s in this one, with the same 2234 time points and 9367
+Newton iterations. The puf bench alone took 149 CPU minutes there, the gates
+bench 20 (31 at commit bd2990e) and the nominal bench 14. The locked rows'
+80 whole-macro runs thus take 93 to 149 CPU minutes as the machine's speed
+goes, so neither the aim of 150 nor the ceiling of 200 can be held on every
+day without fewer whole-macro runs, which only the owner of the locked rows
+can decide.

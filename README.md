@@ -52,7 +52,7 @@ The macro has the ports below.
 
 The table gives the figures of the schematic with estimated wire loads; none
 is from a model or an extracted layout yet. Unless marked otherwise, every
-figure is from the CI run of commit eb2ab0c on a clean clone with an empty
+figure is from the CI run of commit 177e441 on a clean clone with an empty
 HOME (`.ci/run`, 2026-12-24), whose sign-off ended SIGNOFF OPEN with every
 failed item on the pending list. A seed is one sample of the kit's mismatch.
 
@@ -63,11 +63,11 @@ failed item on the pending list. A seed is one sample of the kit's mismatch.
 | gates_function: cycles in error, counter as standard cells | 0 | 0, 0 | 0, 0 | 0, 0 | met |
 | flips, mean per seed of 4 challenges | 0.25 | 0 | 0 | 0 | met |
 | power (uW), puf bench | 80 | 30.8 to 32.3 | (20.1 to 21.6) | (53.6 to 57.0) | met |
-| power (uW), gates bench | | (26.1, 30.2) | (19.2, 20.7) | (45.3, 57.0) | printed |
-| period (ns), nominal supply | 5 to 25 | 14.30 | 21.39 | 10.17 | met |
+| power (uW), gates bench | | (26.1, 27.6) | (19.2, 19.3) | (45.3, 48.2) | printed |
+| period (ns), nominal supply, free run | | (14.30) | (21.40) | (10.15) | printed |
 | period (ns) at 1.08 / 1.32 V | 5 to 25 | 15.82 / 13.30 | 21.39 / 16.84 | 11.32 / 10.17 | met |
 | startup (us), EN step / 10 us supply ramp | 10 | 0.31 / 6.52 | 0.55 / 7.62 | 1.42 / 5.63 | met |
-| launch_skew (ns), project row | 0.1 | 0.221 | 0.190 | 0.191 | pending |
+| launch_skew (ns), project row, first lap of the free run | 0.1 | 0.211 | 0.190 | 0.191 | pending |
 | nominal_no_collapse, free run of 500 ns | 0 | 0 (38 laps) | 0 (25 laps) | 1 (after 35 laps) | pending |
 | nominal_halt: challenges halted without mismatch | 4 | 4, at 46.3 uW | | | met |
 | footer_share, own footer, 2 x 60 draws | 0.8 | 0.853, 0.845 | (0.649, 0.715) | (0.763, 0.813) | met |
@@ -94,22 +94,27 @@ around the model and the flow's rows are not built yet and stand in
 
 ## 4 CPU time
 
-The CI of commit eb2ab0c printed the following lines (8 cores).
+The last CI run, of commit 177e441 on 8 cores, printed the following lines.
 
-    ci_minutes = 28
-    ci_cpu_minutes = 180
+    ci_minutes = 37
+    ci_cpu_minutes = 247
 
-The last CI run, of commit bd2990e (the same benches, with the run helper
-shared), printed `ci_minutes = 33` and `ci_cpu_minutes = 203`: no puf run
-stopped in either, and each run took about a tenth more CPU time, so the
-machine's speed moves the total by about 20 minutes. The total is over the
-aim of 150 CPU minutes and around the ceiling of 200 (180, then 203); the item stands in
-`signoff/pending`. The CI of commit 9590138 had taken 278 CPU
-minutes, and that of commit 798bbc8, with every lever below but the first
-reltol, 223. The sign-off's own time by bench, from the ngspice logs and run
-folders of the CI of commit eb2ab0c: puf 93 minutes (80 runs, none stopped),
-gates 26 (one run stopped twice and ran through at reltol 1e-4), free_run 21,
-ring 13, stage 12, nominal 10.
+That is over the aim of 150 CPU minutes and over the ceiling of 200; the item
+stands in `signoff/pending`. Most of it is the machine's speed: one and the
+same puf deck (seed 1, challenge a5c3e1 at tt, 2234 time points and 9367
+Newton iterations in every run) took 39.8 s of analysis in the CI run of
+commit bd2990e, 63.4 s alone on the idle machine, and 67.2 s in the CI run of
+commit 177e441. The CI runs of commits eb2ab0c and bd2990e, with more work
+than that of commit 177e441, printed 180 and 203.
+
+Sign-off time by bench in the CI run of commit 177e441, from the benches' own
+CPU figures: puf 149 minutes (80 runs, none stopped), gates 20, nominal 14;
+free_run, ring, stage, startup, logic, synthesis and the tests 64 together.
+Against the CI run of commit bd2990e, this commit gives the gates bench a
+second seed that does not stop at ss_cold (1010 CPU s there, 238 here) and
+runs the ring bench six times instead of nine, the launch skew being read from
+the free run. The CI of commit 9590138 had taken 278 CPU minutes, that of
+commit 798bbc8 223.
 
 One puf seed of four challenges, with its golden rerun at tt away from
 typical:
@@ -120,10 +125,13 @@ typical:
 | Counter co-simulated in Icarus, challenges side by side, CI of commit 9590138 | 403 to 635 | 428 to 862, golden not counted |
 | KLU, challenges one after another, reltol 1e-3 first, CI of commit 798bbc8 | 340 to 449 | 745 to 878 with golden |
 | Reltol 8e-4 first, CI of commit eb2ab0c (after) | 283 to 292 | 584 to 618 with golden |
+| The same runs, CI of commit 177e441 (the slower machine above) | 413 to 435 | 919 to 995 with golden |
 
 The levers and the trials that were not taken are in OCPUF design failures,
 "The CI's CPU time". What stays is the whole macro: the locked rows ask for
-80 whole-macro runs of some 850 PSP devices, 93 CPU minutes on their own.
+80 whole-macro runs of some 850 PSP devices, which took 93 to 149 CPU minutes
+on their own as the machine's speed went, so the aim of 150 cannot be kept
+with the locked rows, and the ceiling of 200 only on a fast day.
 
 ## 5 Use
 
