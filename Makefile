@@ -10,6 +10,7 @@ IVERILOG ?= iverilog
 VVP      ?= vvp
 NGSPICE  ?= ngspice
 PYTHON   ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
 BUILD    ?= build/logic
 
@@ -30,7 +31,7 @@ SIM_RUN     := $(BUILD)/sim
 export PDK_ROOT
 
 .DELETE_ON_ERROR:
-.PHONY: synth netlist logic-check logic-test test clean crossings
+.PHONY: synth netlist logic-check logic-test test clean crossings layout
 
 # ----------------------------------------------------------------------------
 # Synthesis
@@ -90,6 +91,18 @@ logic-test: $(GATES)
 	$(VVP) -n $(SIM_RUN)/gate.vvp > $(SIM_RUN)/gate.log; cat $(SIM_RUN)/gate.log
 	@grep -qx 'failures = 0' $(SIM_RUN)/gate.log && grep -qx 'unknown_outputs = 0' $(SIM_RUN)/gate.log \
 	  || { echo "logic-test: gate-level testbench failed"; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+# The tiles of the delay array, one script a block, on the kit's PCells
+TILES := delay_cell tg_mux8 select_driver
+
+layout: $(TILES:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.py layout/kit.py
+	$(KLAYOUT_PYTHON) $<
 
 # ----------------------------------------------------------------------------
 # Crossing corners, outside CI

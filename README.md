@@ -151,6 +151,11 @@ the gates):
 
     make test
 
+The tiles of the delay array, drawn on the kit's PCells with KLayout's Python
+module (`$PYTHON_EXE`), into build/layout/:
+
+    make layout
+
 `.ci/run` installs what it needs, runs the tests and then `signoff run` on each
 configuration in `signoff/`, and prints its wall and CPU minutes. The crossing
 runs, outside CI, are made by `make crossings` and written to the document
@@ -161,6 +166,7 @@ Crossing corners in doc/.
 | Path | Contents |
 |---|---|
 | spice/ | One block a file; delay_cell to ocpuf |
+| layout/ | Tiles of the delay array (delay_cell, tg_mux8, select_driver) and their shared kit set-up |
 | rtl/ | lap_counter.sv |
 | benches/ | startup deck; ring (also free_run), puf (also nominal and gates), stage and logic command benches; the ring circuit, the typical header and the ngspice run that they share |
 | measure/ | Measurement code that turns waveforms into figures |
