@@ -365,3 +365,18 @@ bench 20 (31 at commit bd2990e) and the nominal bench 14. The locked rows'
 goes, so neither the aim of 150 nor the ceiling of 200 can be held on every
 day without fewer whole-macro runs, which only the owner of the locked rows
 can decide.
+
+20 DRC errors in the first tiles
+================================
+
+The kit's ntap1 PCell at its default length of 0.3 um draws an nBuLay 0.78 um
+wide, which fails NBL.a (1 um at least). The well ties of the tiles are
+1.0 by 0.52 um, so that the nBuLay is 1 um in both directions. Two nBuLay
+shapes of one net must also be 1.5 um apart (NBL.b), so a tile keeps its
+well tie's nBuLay 0.75 um from its side edges.
+
+The first DRC runs found notches: two M2.b errors at the out pin of tg_mux8,
+and in select_driver two M2.b errors where a via's Metal2 end stuck out of
+the c1 pin and one M1.b where a via pad met a jog of a NAND output. The
+shapes were redrawn until DRC found nothing. In select_driver a via beside a
+pin now points its Metal2 ends along the track.
