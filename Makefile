@@ -31,7 +31,7 @@ SIM_RUN     := $(BUILD)/sim
 export PDK_ROOT
 
 .DELETE_ON_ERROR:
-.PHONY: synth netlist logic-check logic-test test clean crossings layout
+.PHONY: synth netlist logic-check logic-test test clean crossings layout layout-figure
 
 # ----------------------------------------------------------------------------
 # Synthesis
@@ -96,13 +96,20 @@ logic-test: $(GATES)
 # Layout
 # ----------------------------------------------------------------------------
 
-# The tiles of the delay array, one script a block, on the kit's PCells
-TILES := delay_cell tg_mux8 select_driver
+# The delay array and its tiles, one script a block, on the kit's PCells.
+# A block's script places the tiles of the blocks below it, so every GDS
+# depends on every script.
+LAYOUT_CELLS   := delay_cell tg_mux8 select_driver ring_stage delay_array
+LAYOUT_SCRIPTS := $(wildcard layout/*.py)
 
-layout: $(TILES:%=build/layout/%.gds)
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.py layout/kit.py
+build/layout/%.gds: layout/%.py $(LAYOUT_SCRIPTS)
 	$(KLAYOUT_PYTHON) $<
+
+# The datasheet's picture of the array, committed
+layout-figure: build/layout/delay_array.gds
+	$(KLAYOUT_PYTHON) scripts/plot_layout.py $< doc/figures/delay_array.png
 
 # ----------------------------------------------------------------------------
 # Crossing corners, outside CI

@@ -36,6 +36,22 @@ M2_PIN  = (10, 2)
 M2_TEXT = (10, 25)
 VIA1    = (19, 0)
 NWELL   = (31, 0)
+PSD     = (14, 0)
+VIA2    = (29, 0)
+METAL3  = (30, 0)
+M3_PIN  = (30, 2)
+M3_TEXT = (30, 25)
+VIA3    = (49, 0)
+METAL4  = (50, 0)
+M4_PIN  = (50, 2)
+M4_TEXT = (50, 25)
+VIA4    = (66, 0)
+METAL5  = (67, 0)
+M5_PIN  = (67, 2)
+M5_TEXT = (67, 25)
+
+# The substrate tie's PCell draws this marker with its Activ
+SUBSTRATE = (40, 0)
 
 
 # ----------------------------------------------------------------------------

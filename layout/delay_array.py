@@ -1,0 +1,130 @@
+#!/usr/bin/env python3
+# ============================================================================
+# delay_array.py         Eight ring stages stacked in one column
+# ============================================================================
+#
+# Stages are stacked 0, 7, 1, 6, 2, 5, 3, 4 from the top, and 4 to 7 are
+# mirrored, so that neighbours share a rail. Each ring node then runs on one
+# Metal4 track across exactly one stage: nodes that go down the column use
+# the left track, nodes that go up the right one. A down and an up node both
+# cross every boundary between two stages, so one x cannot serve both. The
+# power straps of the stages continue from stage to stage and join all rails.
+
+from kit import (M3_PIN, M3_TEXT, M4_PIN, M4_TEXT, M5_PIN, M5_TEXT, METAL2, METAL3,
+                 METAL4, METAL5, VIA2, VIA3, VIA4, db, write)
+import ring_stage as stage
+from ring_stage import PIN, WIRE, Canvas
+
+CELL = "delay_array"
+
+# ----------------------------------------------------------------------------
+# Column
+# ----------------------------------------------------------------------------
+ORDER  = [0, 7, 1, 6, 2, 5, 3, 4]
+PITCH  = stage.HEIGHT
+WIDTH  = stage.WIDTH
+HEIGHT = len(ORDER) * PITCH
+
+DOWN, UP = stage.NODE_X
+
+# Every node track is as long as a stage plus the reach of the out stub and
+# of the in bus into their own stages. The two that land on a stage next to
+# the column's end run on past its in bus by that much, off the column.
+TRACK = PITCH + stage.OUT_Y + (PITCH - stage.IN_Y)
+
+
+def mirrored(k):
+    return k >= 4
+
+
+def to_array(k, y):
+    """Array y of a stage-local y in stage k."""
+    slot = ORDER.index(k)
+    base = (len(ORDER) - 1 - slot) * PITCH
+    return base + PITCH - y if mirrored(k) else base + y
+
+
+def placement(k):
+    slot = ORDER.index(k)
+    if mirrored(k):
+        return db.DTrans(db.DTrans.M0, 0, (len(ORDER) - slot) * PITCH)
+    return db.DTrans(0, (len(ORDER) - 1 - slot) * PITCH)
+
+
+# ----------------------------------------------------------------------------
+# Ring nodes
+# ----------------------------------------------------------------------------
+
+def node_route(k):
+    """Track x, out and in ends, far end of the track, and the pin's y for n_k."""
+    source = to_array(k, stage.OUT_Y)
+    sink = to_array((k + 1) % 8, stage.IN_Y)
+    step = 1 if sink > source else -1
+    x = UP if step > 0 else DOWN
+    end = source + step * TRACK
+
+    # the stage that the track crosses whole, where the pin leaves
+    low, high = sorted((source, end))
+    slot_base = next(PITCH * j for j in range(len(ORDER))
+                     if low <= PITCH * j and PITCH * (j + 1) <= high)
+    return x, source, sink, end, slot_base + PITCH / 2
+
+
+# ----------------------------------------------------------------------------
+# Array
+# ----------------------------------------------------------------------------
+
+def draw(layout):
+    cell = layout.create_cell(CELL)
+    array = Canvas(layout, cell)
+
+    # stages
+    ring = stage.draw(layout)
+    for k in ORDER:
+        cell.insert(db.DCellInstArray(ring.cell_index(), placement(k)))
+
+    # ring nodes, each with a stub to its pin on the left edge
+    for k in range(8):
+        x, source, sink, end, pin_y = node_route(k)
+        array.via(VIA3, METAL3, METAL4, x, source)
+        array.via(VIA3, METAL3, METAL4, x, sink)
+        array.wire(METAL4, [(x, source), (x, end)])
+        array.via(VIA4, METAL4, METAL5, x, pin_y)
+        array.wire(METAL5, [(PIN / 2, pin_y), (UP, pin_y)])
+        array.pin(METAL5, M5_PIN, M5_TEXT, f"n{k}", PIN / 2, pin_y)
+
+    # vbn trunk
+    array.wire(METAL4, [(stage.VBN_X, 0), (stage.VBN_X, HEIGHT)])
+    array.pin(METAL4, M4_PIN, M4_TEXT, "vbn", stage.VBN_X, HEIGHT - PIN / 2, WIRE, PIN)
+
+    # challenge bits and EV of each stage on the right edge
+    for k in range(8):
+        names = {"c0": f"c{3 * k}", "c1": f"c{3 * k + 1}", "c2": f"c{3 * k + 2}", "ev": f"ev{k}"}
+        for port, name in names.items():
+            y = to_array(k, stage.LIFT + stage.INPUT_TURNS[port])
+            array.pin(METAL3, M3_PIN, M3_TEXT, name, WIDTH - PIN / 2, y)
+
+    # An in bus faces every in bus across a shared VDDA rail, except at the
+    # column's ends. A line of its shape on VDDA, with the cells' input pins
+    # under it, stands in there, so that n3 and n7 see nearly the same
+    # neighbour as the other nodes.
+    reach = PITCH - stage.IN_Y
+    for y, edge in ((HEIGHT + reach, HEIGHT), (-reach, 0.0)):
+        array.wire(METAL3, [(stage.CELL_IN[0], y), (stage.VDDA_X, y)], stage.BUS)
+        array.box(METAL2, stage.VDDA_X - stage.STRAP / 2, min(y, edge),
+                  stage.VDDA_X + stage.STRAP / 2, max(y, edge))
+        array.via(VIA2, METAL2, METAL3, stage.VDDA_X, y)
+        for j in range(8):
+            x = stage.CELL_IN[0] + j * stage.COLUMN
+            array.box(METAL2, x - PIN / 2, y - PIN / 2, x + PIN / 2, y + PIN / 2)
+            array.via(VIA2, METAL2, METAL3, x, y)
+
+    # supply pins at the top edge
+    array.pin(METAL3, M3_PIN, M3_TEXT, "VDDA", stage.VDDA_X, HEIGHT)
+    array.via(VIA2, METAL2, METAL3, stage.VSSA_X, HEIGHT - PIN / 2)
+    array.pin(METAL3, M3_PIN, M3_TEXT, "VSSA", stage.VSSA_X, HEIGHT - PIN / 2)
+    return cell
+
+
+if __name__ == "__main__":
+    write(draw, CELL)
