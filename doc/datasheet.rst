@@ -123,3 +123,52 @@ seeds that collapse at ss_cold with the counter as the kit's standard cells at
 transistor level, at every corner. Note that the power figure of the puf bench
 leaves out the counter's internal switching, about 2 uW on a halted cycle at
 typical, which the gates bench includes.
+
+5 Layout
+========
+
+The delay array is drawn on the kit's PCells by layout/delay_array.py
+(`make layout`). A ring stage is one tile of 48.00 by 15.40 um that holds the
+transmission-gate tree at the bottom, the eight delay cells in a row on the
+tree's upper VSSA rail, and the select driver to the right, with the eight
+select lines routed alike in the gap between them. Eight copies of the tile
+are stacked in the order 0, 7, 1, 6, 2, 5, 3, 4 from the top, and stages 4 to
+7 are mirrored. Every ring node, the return of n7 included, then runs across
+exactly one stage on a Metal4 track, the falling half of the order on one
+track and the rising half on another. The array measures 48.00 by 123.20 um
+(5914 um2).
+
+Figure 3 shows the array (scripts/plot_layout.py, commit 335930c).
+
+.. image:: figures/delay_array.png
+
+The wiring capacitance of each ring node, extracted by signoff from the array
+of commit 335930c in a configuration outside the repository, is given below.
+The two nodes that land on the stages at the ends of the column carry 0.15 fF
+less, because no in bus of a further stage faces them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - n0
+     - n1
+     - n2
+     - n3
+     - n4
+     - n5
+     - n6
+     - n7
+   * - Wiring (fF)
+     - 13.78
+     - 13.78
+     - 13.78
+     - 13.63
+     - 13.79
+     - 13.79
+     - 13.79
+     - 13.63
+
+Dummy cells at the ends of the array, the array's own sign-off configuration
+with the balance row, and the macro's runs on the extracted array are not
+built yet.

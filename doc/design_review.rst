@@ -202,8 +202,10 @@ figures. The following table lists its faults.
      - The balance row of the drawn array takes the largest systematic dT
        over all challenges from the 64 extracted cells, at most 40 ps at
        every corner. Dummy cells close the array.
-     - Balance row of the delay array's configuration, which waits for the
-       layout and is listed in signoff/pending.
+     - Balance row of the delay array's configuration, listed in
+       signoff/pending until its bench is built. The array is drawn with
+       every ring node across exactly one stage, and the extracted nodes
+       carry 13.63 to 13.79 fF of wiring (commit 335930c).
    * - R15
      - Replacing the standard cells by replica slices leaves about 8 CPU
        minutes a seed, and the 20 whole-macro seed runs alone take about

@@ -380,3 +380,12 @@ and in select_driver two M2.b errors where a via's Metal2 end stuck out of
 the c1 pin and one M1.b where a via pad met a jog of a NAND output. The
 shapes were redrawn until DRC found nothing. In select_driver a via beside a
 pin now points its Metal2 ends along the track.
+
+The tiles did not abut cleanly in the ring stage. Flush on the tree's upper
+VSSA rail, the delay cells' substrate ties put their pSD 0.27 um from the
+tree's leaf gates (pSD.j asks for 0.30), so the cell row sits 0.04 um higher
+and the two rails still overlap. The gap of 0.29 um between the ties' pSD of
+the two tiles (pSD.b) is filled. In the mirrored stack the tree's out wire at
+its lower edge would touch the mirror's, so the tree sits 0.24 um above the
+stage's edge, and the select driver's substrate tie is run to the edge to
+merge with its mirror's (Act.b, pSD.b).

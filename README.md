@@ -10,8 +10,9 @@ kit's sg13_lv devices, and the only logic is a 9-bit Gray lap counter in
 SystemVerilog, synthesised to the kit's standard cells.
 
 The whole macro works at every corner as transistors on the schematic. The
-model, the layout of the delay array and the logic's flow are not built yet.
-Every open item is listed in `signoff/pending`.
+delay array is drawn (48.00 by 123.20 um), but its own sign-off and the
+macro's runs on its extracted layout are not built yet, nor are the model and
+the logic's flow. Every open item is listed in `signoff/pending`.
 
 ## 1 Block diagram
 
@@ -151,10 +152,11 @@ the gates):
 
     make test
 
-The tiles of the delay array, drawn on the kit's PCells with KLayout's Python
-module (`$PYTHON_EXE`), into build/layout/:
+The delay array and its tiles, drawn on the kit's PCells with KLayout's
+Python module (`$PYTHON_EXE`), into build/layout/, and the array's picture in
+doc/figures/:
 
-    make layout
+    make layout layout-figure
 
 `.ci/run` installs what it needs, runs the tests and then `signoff run` on each
 configuration in `signoff/`, and prints its wall and CPU minutes. The crossing
@@ -166,7 +168,7 @@ Crossing corners in doc/.
 | Path | Contents |
 |---|---|
 | spice/ | One block a file; delay_cell to ocpuf |
-| layout/ | Tiles of the delay array (delay_cell, tg_mux8, select_driver) and their shared kit set-up |
+| layout/ | The delay array (48.00 x 123.20 um), its ring-stage tile and the leaf tiles, and their shared kit set-up |
 | rtl/ | lap_counter.sv |
 | benches/ | startup deck; ring (also free_run), puf (also nominal and gates), stage and logic command benches; the ring circuit, the typical header and the ngspice run that they share |
 | measure/ | Measurement code that turns waveforms into figures |
