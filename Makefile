@@ -31,7 +31,7 @@ SIM_RUN     := $(BUILD)/sim
 export PDK_ROOT
 
 .DELETE_ON_ERROR:
-.PHONY: synth netlist logic-check logic-test test clean crossings layout layout-figure
+.PHONY: synth netlist logic-check logic-test test clean crossings layout layout-figure lvs-netlist
 
 # ----------------------------------------------------------------------------
 # Synthesis
@@ -106,6 +106,17 @@ layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.py $(LAYOUT_SCRIPTS)
 	$(KLAYOUT_PYTHON) $<
+
+# The array's hierarchy for LVS. The schematic's wire estimates are ideal
+# capacitors, which the drawn wires replace, so they are left out here.
+LVS_SOURCES := $(addprefix spice/,delay_cell.sp tg_mux8.sp select_driver.sp ring_stage.sp delay_array.sp)
+
+lvs-netlist: build/lvs/delay_array.sp
+
+build/lvs/delay_array.sp: $(LVS_SOURCES)
+	mkdir -p $(@D)
+	{ echo "* delay_array for LVS, written by make lvs-netlist from spice/"; \
+	  cat $^ | grep -v '^cw_'; } > $@
 
 # The datasheet's picture of the array, committed
 layout-figure: build/layout/delay_array.gds

@@ -169,6 +169,8 @@ less, because no in bus of a further stage faces them.
      - 13.79
      - 13.63
 
-Dummy cells at the ends of the array, the array's own sign-off configuration
-with the balance row, and the macro's runs on the extracted array are not
-built yet.
+The array has its own sign-off configuration (signoff/delay_array.toml) with
+DRC, LVS and extraction. LVS compares the layout with the schematic
+hierarchy less its wire estimates (`make lvs-netlist`). Dummy cells at the
+ends of the array, the bench of its balance row, and the macro's runs on the
+extracted array are not built yet.
