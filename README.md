@@ -78,6 +78,17 @@ failed item on the pending list. A seed is one sample of the kit's mismatch.
 | logic_reset: unknown outputs in Icarus | 0 | 0 | | | met |
 | fault_circuit_transistor caught by startup | | | caught | | met |
 
+The drawn delay array has its own configuration, signoff/delay_array.toml,
+with the results below (CI run of commit ded6c22).
+
+| Check | Result | Status |
+|---|---|---|
+| drc, the kit's KLayout deck | no violation | met |
+| lvs, against the schematic less its wire estimates | 592 devices and 43 ports match | met |
+| pex, capacitance | 957.3 fF of wiring; area 6005.8 um2 with the taps' overhang | met |
+| balance, largest systematic dT (40 ps at most) | bench not built | pending |
+| fault_layout, a missing Via2 on select line b1 | caught by lvs | met |
+
 Figures in parentheses are printed but not judged. The puf bench also prints
 the SMP to RST delay, the narrowest LAPCLK pulse against the flip-flop's
 minimum pulse width, and the footer's mismatch draw, which is the same at the
@@ -95,18 +106,19 @@ around the model and the flow's rows are not built yet and stand in
 
 ## 4 CPU time
 
-The last CI run, of commit 177e441 on 8 cores, printed the following lines.
+The last CI run, of commit ded6c22 on 8 cores, printed the following lines.
 
-    ci_minutes = 37
-    ci_cpu_minutes = 247
+    ci_minutes = 34
+    ci_cpu_minutes = 234
 
 That is over the aim of 150 CPU minutes and over the ceiling of 200; the item
 stands in `signoff/pending`. Most of it is the machine's speed: one and the
 same puf deck (seed 1, challenge a5c3e1 at tt, 2234 time points and 9367
 Newton iterations in every run) took 39.8 s of analysis in the CI run of
-commit bd2990e, 63.4 s alone on the idle machine, and 67.2 s in the CI run of
-commit 177e441. The CI runs of commits eb2ab0c and bd2990e, with more work
-than that of commit 177e441, printed 180 and 203.
+commit bd2990e, 63.4 s alone on the idle machine, 67.2 s in the CI run of
+commit 177e441 (247 CPU minutes) and 58.2 s in that of commit ded6c22. The CI
+runs of commits eb2ab0c and bd2990e, with more work than the later ones,
+printed 180 and 203. The delay array's own configuration adds under a minute.
 
 Sign-off time by bench in the CI run of commit 177e441, from the benches' own
 CPU figures: puf 149 minutes (80 runs, none stopped), gates 20, nominal 14;
