@@ -11,9 +11,9 @@
 # power straps of the stages continue from stage to stage and join all rails.
 
 from kit import (M3_PIN, M3_TEXT, M4_PIN, M4_TEXT, M5_PIN, M5_TEXT, METAL2, METAL3,
-                 METAL4, METAL5, VIA2, VIA3, VIA4, db, write)
+                 METAL4, METAL5, PIN, VIA2, VIA3, VIA4, db, write)
 import ring_stage as stage
-from ring_stage import PIN, WIRE, Canvas
+from ring_stage import WIRE, Canvas
 
 CELL = "delay_array"
 
@@ -81,7 +81,7 @@ def draw(layout):
     # stages
     ring = stage.draw(layout)
     for k in ORDER:
-        cell.insert(db.DCellInstArray(ring.cell_index(), placement(k)))
+        array.place(ring, placement(k))
 
     # ring nodes, each with a stub to its pin on the left edge
     for k in range(8):
@@ -91,18 +91,18 @@ def draw(layout):
         array.wire(METAL4, [(x, source), (x, end)])
         array.via(VIA4, METAL4, METAL5, x, pin_y)
         array.wire(METAL5, [(PIN / 2, pin_y), (UP, pin_y)])
-        array.pin(METAL5, M5_PIN, M5_TEXT, f"n{k}", PIN / 2, pin_y)
+        array.pin(f"n{k}", PIN / 2, pin_y, METAL5, M5_PIN, M5_TEXT)
 
     # vbn trunk
     array.wire(METAL4, [(stage.VBN_X, 0), (stage.VBN_X, HEIGHT)])
-    array.pin(METAL4, M4_PIN, M4_TEXT, "vbn", stage.VBN_X, HEIGHT - PIN / 2, WIRE, PIN)
+    array.pin("vbn", stage.VBN_X, HEIGHT - PIN / 2, METAL4, M4_PIN, M4_TEXT, WIRE, PIN)
 
     # challenge bits and EV of each stage on the right edge
     for k in range(8):
         names = {"c0": f"c{3 * k}", "c1": f"c{3 * k + 1}", "c2": f"c{3 * k + 2}", "ev": f"ev{k}"}
         for port, name in names.items():
             y = to_array(k, stage.LIFT + stage.INPUT_TURNS[port])
-            array.pin(METAL3, M3_PIN, M3_TEXT, name, WIDTH - PIN / 2, y)
+            array.pin(name, WIDTH - PIN / 2, y, METAL3, M3_PIN, M3_TEXT)
 
     # An in bus faces every in bus across a shared VDDA rail, except at the
     # column's ends. A line of its shape on VDDA, with the cells' input pins
@@ -120,9 +120,9 @@ def draw(layout):
             array.via(VIA2, METAL2, METAL3, x, y)
 
     # supply pins at the top edge
-    array.pin(METAL3, M3_PIN, M3_TEXT, "VDDA", stage.VDDA_X, HEIGHT)
+    array.pin("VDDA", stage.VDDA_X, HEIGHT, METAL3, M3_PIN, M3_TEXT)
     array.via(VIA2, METAL2, METAL3, stage.VSSA_X, HEIGHT - PIN / 2)
-    array.pin(METAL3, M3_PIN, M3_TEXT, "VSSA", stage.VSSA_X, HEIGHT - PIN / 2)
+    array.pin("VSSA", stage.VSSA_X, HEIGHT - PIN / 2, METAL3, M3_PIN, M3_TEXT)
     return cell
 
 

@@ -3,7 +3,7 @@
 # delay_cell.py          Tile of the current-starved delay cell
 # ============================================================================
 
-from kit import LIBRARY, db, write
+from kit import LIBRARY, Canvas, db, write
 import kit
 
 CELL = "delay_cell"
@@ -14,20 +14,6 @@ CELL = "delay_cell"
 WIDTH  = 3.84
 HEIGHT = 5.04
 RAIL   = 0.48
-
-LAYERS = {
-    "activ":       kit.ACTIV,
-    "poly":        kit.POLY,
-    "cont":        kit.CONT,
-    "metal1":      kit.METAL1,
-    "metal1.pin":  kit.M1_PIN,
-    "metal1.text": kit.M1_TEXT,
-    "via1":        kit.VIA1,
-    "metal2":      kit.METAL2,
-    "metal2.pin":  kit.M2_PIN,
-    "metal2.text": kit.M2_TEXT,
-    "nwell":       kit.NWELL,
-}
 
 # ----------------------------------------------------------------------------
 # Devices, origin at the lower-left corner of each Activ
@@ -86,7 +72,6 @@ PINS = {
     "out": (1.92, 0.36),
     "vbn": (3.12, 2.00),
 }
-PIN = 0.48
 
 NWELL = (0.00, 2.95, WIDTH, 5.54)
 
@@ -96,44 +81,31 @@ NWELL = (0.00, 2.95, WIDTH, 5.54)
 # ----------------------------------------------------------------------------
 
 def draw(layout):
-    cell = layout.create_cell(CELL)
-    layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
-
-    def box(name, x1, y1, x2, y2):
-        cell.shapes(layer[name]).insert(db.DBox(x1, y1, x2, y2))
+    tile = Canvas(layout, layout.create_cell(CELL))
 
     # devices, one PCell each
     for _, pcell, params, (x, y) in DEVICES:
-        device = layout.create_cell(pcell, LIBRARY, params)
-        cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(x, y)))
+        tile.place(layout.create_cell(pcell, LIBRARY, params), db.DTrans(x, y))
 
     # rails and well
     for name, y in (("VSSA", 0.0), ("VDDA", HEIGHT)):
-        for shape in ("metal1", "metal1.pin"):
-            box(shape, 0.0, y - RAIL / 2, WIDTH, y + RAIL / 2)
-        cell.shapes(layer["metal1.text"]).insert(db.DText(name, db.DTrans(WIDTH / 2, y)))
-    box("nwell", *NWELL)
+        tile.pin(name, WIDTH / 2, y, kit.METAL1, kit.M1_PIN, kit.M1_TEXT, WIDTH, RAIL)
+    tile.box(kit.NWELL, *NWELL)
 
     # wiring
-    for rect in POLY:
-        box("poly", *rect)
-    for rect in CONTACTS:
-        box("cont", *rect)
-    for rect in METAL1:
-        box("metal1", *rect)
+    for layer, rects in ((kit.POLY, POLY), (kit.CONT, CONTACTS), (kit.METAL1, METAL1)):
+        for rect in rects:
+            tile.box(layer, *rect)
     for x, y in VIAS:
-        box("via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+        tile.box(kit.VIA1, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
     for rect in METAL2:
-        box("metal2", *rect)
+        tile.box(kit.METAL2, *rect)
 
     # pins
     for name, (x, y) in PINS.items():
-        square = (x - PIN / 2, y - PIN / 2, x + PIN / 2, y + PIN / 2)
-        box("metal2", *square)
-        box("metal2.pin", *square)
-        cell.shapes(layer["metal2.text"]).insert(db.DText(name, db.DTrans(x, y)))
+        tile.pin(name, x, y)
 
-    return cell
+    return tile.cell
 
 
 if __name__ == "__main__":

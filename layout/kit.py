@@ -53,6 +53,35 @@ M5_TEXT = (67, 25)
 # The substrate tie's PCell draws this marker with its Activ
 SUBSTRATE = (40, 0)
 
+PIN = 0.48
+
+
+# ----------------------------------------------------------------------------
+# Drawing
+# ----------------------------------------------------------------------------
+
+class Canvas:
+    """Boxes, labels, pins and instances of one cell, in um."""
+
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.cell.shapes(self.layout.layer(*layer)).insert(
+            db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def text(self, layer, name, x, y):
+        self.cell.shapes(self.layout.layer(*layer)).insert(db.DText(name, db.DTrans(x, y)))
+
+    def pin(self, name, x, y, metal=METAL2, pin=M2_PIN, text=M2_TEXT, w=PIN, h=PIN):
+        for layer in (metal, pin):
+            self.box(layer, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
+        self.text(text, name, x, y)
+
+    def place(self, child, trans):
+        self.cell.insert(db.DCellInstArray(child.cell_index(), trans))
+
 
 # ----------------------------------------------------------------------------
 # Output

@@ -8,7 +8,8 @@
 # routing gap between them. Power straps run up a strip at the right edge.
 
 from kit import (ACTIV, M3_PIN, M3_TEXT, M4_PIN, M4_TEXT, METAL1, METAL2, METAL3,
-                 METAL4, PSD, SUBSTRATE, VIA1, VIA2, VIA3, db, write)
+                 METAL4, PIN, PSD, SUBSTRATE, VIA1, VIA2, VIA3, db, write)
+import kit
 import delay_cell
 import select_driver
 import tg_mux8
@@ -22,7 +23,6 @@ CUT  = 0.19
 PAD  = 0.30
 WIRE = 0.24
 BUS  = 0.40
-PIN  = 0.48
 RAIL = 0.48
 
 # ----------------------------------------------------------------------------
@@ -105,15 +105,7 @@ STRAP  = 0.72
 # Drawing helpers
 # ----------------------------------------------------------------------------
 
-class Canvas:
-    def __init__(self, layout, cell):
-        self.layout = layout
-        self.cell = cell
-
-    def box(self, layer, x1, y1, x2, y2):
-        self.cell.shapes(self.layout.layer(*layer)).insert(
-            db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
+class Canvas(kit.Canvas):
     def wire(self, layer, points, width=WIRE):
         """Manhattan wire through points, square ends half a width past each."""
         half = width / 2
@@ -127,17 +119,6 @@ class Canvas:
         for layer in (below, above):
             self.box(layer, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
 
-    def pin(self, layer, pin, text, name, x, y, w=PIN, h=PIN):
-        for purpose in (layer, pin):
-            self.box(purpose, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
-        self.text(text, name, x, y)
-
-    def text(self, layer, name, x, y):
-        self.cell.shapes(self.layout.layer(*layer)).insert(db.DText(name, db.DTrans(x, y)))
-
-    def place(self, child, x, y):
-        self.cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(x, y)))
-
 
 # ----------------------------------------------------------------------------
 # Stage
@@ -148,11 +129,11 @@ def draw(layout):
     stage = Canvas(layout, cell)
 
     # tiles
-    stage.place(tg_mux8.draw(layout), *TREE)
+    stage.place(tg_mux8.draw(layout), db.DTrans(*TREE))
     cell_tile = delay_cell.draw(layout)
     for k in range(8):
-        stage.place(cell_tile, k * COLUMN, CELLS_Y)
-    stage.place(select_driver.draw(layout), *DRIVER)
+        stage.place(cell_tile, db.DTrans(k * COLUMN, CELLS_Y))
+    stage.place(select_driver.draw(layout), db.DTrans(*DRIVER))
 
     # rails across the gap and the strip
     for y in (VSSA_Y[0], VDDA_Y[0]):
@@ -207,22 +188,22 @@ def draw(layout):
         x, y, turn = DRIVER[0] + x, DRIVER[1] + y, LIFT + INPUT_TURNS[name]
         stage.via(VIA2, METAL2, METAL3, x, y)
         stage.wire(METAL3, [(x, y), (x, turn), (WIDTH - PIN / 2, turn)])
-        stage.pin(METAL3, M3_PIN, M3_TEXT, name, WIDTH - PIN / 2, turn)
+        stage.pin(name, WIDTH - PIN / 2, turn, METAL3, M3_PIN, M3_TEXT)
 
     # out stub from the tree's root, wide enough for both node columns
     stage.via(VIA2, METAL2, METAL3, TREE_OUT[0], OUT_Y)
     stage.wire(METAL3, [(NODE_X[0], OUT_Y), (NODE_X[1], OUT_Y)])
-    stage.pin(METAL3, M3_PIN, M3_TEXT, "out", TREE_OUT[0], OUT_Y, PIN, WIRE)
+    stage.pin("out", TREE_OUT[0], OUT_Y, METAL3, M3_PIN, M3_TEXT, PIN, WIRE)
 
     # in and vbn pins
-    stage.pin(METAL3, M3_PIN, M3_TEXT, "in", CELL_IN[0], IN_Y, PIN, BUS)
+    stage.pin("in", CELL_IN[0], IN_Y, METAL3, M3_PIN, M3_TEXT, PIN, BUS)
     stage.via(VIA3, METAL3, METAL4, VBN_X, VBN_Y)
-    stage.pin(METAL4, M4_PIN, M4_TEXT, "vbn", VBN_X, VBN_Y)
+    stage.pin("vbn", VBN_X, VBN_Y, METAL4, M4_PIN, M4_TEXT)
 
     # supply pins on the straps
     for name, x, y in (("VSSA", VSSA_X, VSSA_Y[0]), ("VDDA", VDDA_X, VDDA_Y[1])):
         stage.via(VIA2, METAL2, METAL3, x, y)
-        stage.pin(METAL3, M3_PIN, M3_TEXT, name, x, y)
+        stage.pin(name, x, y, METAL3, M3_PIN, M3_TEXT)
     return cell
 
 

@@ -3,8 +3,8 @@
 # select_driver.py       Tile of the challenge decode, one row
 # ============================================================================
 
-from kit import (LIBRARY, M1_PIN, M1_TEXT, M2_PIN, M2_TEXT, METAL1, METAL2, NWELL,
-                 POLY, CONT, VIA1, db, write)
+from kit import (LIBRARY, M1_PIN, M1_TEXT, M2_PIN, M2_TEXT, METAL1, METAL2, NWELL, PIN,
+                 POLY, CONT, VIA1, Canvas, db, write)
 
 CELL = "select_driver"
 
@@ -51,7 +51,6 @@ VIA_SIDE   = 0.01
 VIA_END    = 0.05
 M2_SIDE    = 0.005
 TRACK      = 0.20
-PIN        = 0.48
 VIA_REACH  = VIA_SIZE / 2 + VIA_END
 
 # ----------------------------------------------------------------------------
@@ -115,21 +114,10 @@ INPUTS = [
 # ----------------------------------------------------------------------------
 # Drawing helpers
 # ----------------------------------------------------------------------------
-class Tile:
-    def __init__(self, layout, cell):
-        self.layout = layout
-        self.cell   = cell
-
-    def box(self, layer, x1, y1, x2, y2):
-        shapes = self.cell.shapes(self.layout.layer(*layer))
-        shapes.insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-    def text(self, layer, name, x, y):
-        self.cell.shapes(self.layout.layer(*layer)).insert(db.DText(name, x, y))
-
-    def place(self, device, params, x, y):
-        variant = self.layout.create_cell(device, LIBRARY, params)
-        self.cell.insert(db.DCellInstArray(variant.cell_index(), db.DTrans(x, y)))
+class Tile(Canvas):
+    def device(self, name, params, x, y):
+        variant = self.layout.create_cell(name, LIBRARY, params)
+        self.place(variant, db.DTrans(x, y))
 
     def via(self, x, y, along=True):
         half = VIA_SIZE / 2
@@ -146,12 +134,6 @@ class Tile:
 
     def track(self, x1, x2, y):
         self.box(METAL2, x1, y - TRACK / 2, x2, y + TRACK / 2)
-
-    def pin(self, name, x, y):
-        half = PIN / 2
-        for layer in (METAL2, M2_PIN):
-            self.box(layer, x - half, y - half, x + half, y + half)
-        self.text(M2_TEXT, name, x, y)
 
 
 def facing(x0, width, mirrored):
@@ -174,8 +156,8 @@ def spread(at, span):
 # "in", or "out", "top", "a" and "b" for the NAND.
 def inverter(tile, x0, mirrored):
     at = facing(x0, INV_WIDTH, mirrored)
-    tile.place("nmos", {"w": f"{INV_N}u", "l": "0.13u", "ng": "1"}, x0, NMOS_Y)
-    tile.place("pmos", {"w": f"{INV_P}u", "l": "0.13u", "ng": "1"}, x0, PMOS_Y)
+    tile.device("nmos", {"w": f"{INV_N}u", "l": "0.13u", "ng": "1"}, x0, NMOS_Y)
+    tile.device("pmos", {"w": f"{INV_P}u", "l": "0.13u", "ng": "1"}, x0, PMOS_Y)
     tile.box(POLY, x0 + GATE_A[0], NMOS_Y + INV_N, x0 + GATE_A[1], PMOS_Y)
 
     # sources to the rails
@@ -195,8 +177,8 @@ def inverter(tile, x0, mirrored):
 def nand(tile, x0, mirrored):
     at = facing(x0, NAND_WIDTH, mirrored)
     pair = {"w": f"{2 * NAND_W:.1f}u", "l": "0.13u", "ng": "2"}
-    tile.place("nmos", pair, x0, NMOS_Y)
-    tile.place("pmos", pair, x0, PMOS_Y)
+    tile.device("nmos", pair, x0, NMOS_Y)
+    tile.device("pmos", pair, x0, PMOS_Y)
     for gate in (GATE_A, GATE_B):
         tile.box(POLY, x0 + gate[0], NMOS_Y + NAND_W, x0 + gate[1], PMOS_Y)
 
@@ -232,9 +214,9 @@ def draw(layout):
             tile.box(layer, 0, y - RAIL / 2, WIDTH, y + RAIL / 2)
         tile.text(M1_TEXT, name, WIDTH / 2, y)
     tile.box(NWELL, 0, NWELL_LOW, WIDTH, NWELL_HIGH)
-    tile.place("ptap1", {"w": "1u", "l": "0.3u"}, WIDTH / 2 - 0.5, -0.15)
+    tile.device("ptap1", {"w": "1u", "l": "0.3u"}, WIDTH / 2 - 0.5, -0.15)
     # 0.52 um long, so that the tie's nBuLay is 1 um across both ways (NBL.a)
-    tile.place("ntap1", {"w": "1u", "l": "0.52u"}, WIDTH / 2 - 0.5, ROW - 0.26)
+    tile.device("ntap1", {"w": "1u", "l": "0.52u"}, WIDTH / 2 - 0.5, ROW - 0.26)
 
     # gates
     columns, x = {}, FIRST_X

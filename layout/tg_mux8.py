@@ -7,8 +7,8 @@
 # leaf gates, one under each delay-cell column, and the lower row holds the
 # middle and root gates. Metal1 runs vertically and Metal2 horizontally.
 
-from kit import (LIBRARY, M1_PIN, M1_TEXT, M2_PIN, M2_TEXT, METAL1, METAL2, NWELL,
-                 POLY, CONT, VIA1, db, write)
+from kit import (LIBRARY, M1_PIN, M1_TEXT, M2_PIN, M2_TEXT, METAL1, METAL2, NWELL, PIN,
+                 POLY, CONT, VIA1, Canvas, db, write)
 
 CELL = "tg_mux8"
 
@@ -21,7 +21,6 @@ ROW    = 5.04
 HEIGHT = 2 * ROW
 RAIL   = 0.48
 MARGIN = 0.4
-PIN    = 0.48
 TRACK  = 0.24
 
 # ----------------------------------------------------------------------------
@@ -95,21 +94,10 @@ def gates():
 # ----------------------------------------------------------------------------
 # Drawing
 # ----------------------------------------------------------------------------
-class Tile:
+class Tile(Canvas):
     def __init__(self, layout):
-        self.layout = layout
-        self.cell = layout.create_cell(CELL)
+        super().__init__(layout, layout.create_cell(CELL))
         self.pcells = {}
-
-    def layer(self, spec):
-        return self.layout.layer(*spec)
-
-    def rect(self, spec, x1, y1, x2, y2):
-        self.cell.shapes(self.layer(spec)).insert(
-            db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-    def label(self, spec, text, x, y):
-        self.cell.shapes(self.layer(spec)).insert(db.DText(text, db.DTrans(x, y)))
 
     def pcell(self, name, **params):
         key = (name, tuple(sorted(params.items())))
@@ -117,19 +105,11 @@ class Tile:
             self.pcells[key] = self.layout.create_cell(name, LIBRARY, params)
         return self.pcells[key]
 
-    def place(self, cell, trans):
-        self.cell.insert(db.DCellInstArray(cell.cell_index(), trans))
-
     def via(self, x, y):
         h = VIA / 2
         w, t = VIA_PAD[0] / 2, VIA_PAD[1] / 2
-        self.rect(VIA1, x - h, y - h, x + h, y + h)
-        self.rect(METAL1, x - w, y - t, x + w, y + t)
-
-    def pin(self, name, x, y, metal=METAL2, pin=M2_PIN, text=M2_TEXT, w=PIN, h=PIN):
-        self.rect(metal, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
-        self.rect(pin, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
-        self.label(text, name, x, y)
+        self.box(VIA1, x - h, y - h, x + h, y + h)
+        self.box(METAL1, x - w, y - t, x + w, y + t)
 
 
 class Gate:
@@ -148,7 +128,7 @@ class Gate:
         return HEIGHT - y if self.leaf else y
 
     def rect(self, spec, u1, y1, u2, y2):
-        self.tile.rect(spec, self.px(u1), self.py(y1), self.px(u2), self.py(y2))
+        self.tile.box(spec, self.px(u1), self.py(y1), self.px(u2), self.py(y2))
 
     def trans(self, y):
         local = db.DTrans(db.DTrans.M90 if self.d < 0 else db.DTrans.R0, self.px(-SOURCE_U), y)
@@ -189,7 +169,7 @@ def draw(layout):
     # Rails and well
     for y, name in ((0, "VSSA"), (ROW, "VDDA"), (HEIGHT, "VSSA")):
         tile.pin(name, WIDTH / 2, y, METAL1, M1_PIN, M1_TEXT, WIDTH, RAIL)
-    tile.rect(NWELL, 0, ROW / 2, WIDTH, ROW + ROW / 2)
+    tile.box(NWELL, 0, ROW / 2, WIDTH, ROW + ROW / 2)
 
     # Gates
     placed = {}
@@ -204,14 +184,14 @@ def draw(layout):
     # Select tracks
     for name in SELECTS:
         y = HEIGHT - LEAF_TRACKS[name] if name in LEAF_TRACKS else TREE_TRACKS[name]
-        tile.rect(METAL2, MARGIN, y - TRACK / 2, WIDTH - MARGIN, y + TRACK / 2)
+        tile.box(METAL2, MARGIN, y - TRACK / 2, WIDTH - MARGIN, y + TRACK / 2)
         tile.pin(name, WIDTH - MARGIN - PIN / 2, y)
 
     # Inputs from the delay cells above
     for k in range(8):
         gate = placed[f"xl{k}"]
         gate.via(0, LEAF_VIA_Y)
-        tile.rect(METAL2, gate.x - TRACK / 2, gate.py(LEAF_VIA_Y) - end, gate.x + TRACK / 2, HEIGHT)
+        tile.box(METAL2, gate.x - TRACK / 2, gate.py(LEAF_VIA_Y) - end, gate.x + TRACK / 2, HEIGHT)
         tile.pin(f"in{k}", gate.x, HEIGHT - PIN / 2)
 
     # Leaf outputs l0..l3
@@ -220,9 +200,9 @@ def draw(layout):
         even, odd, middle = placed[f"xl{2 * j}"], placed[f"xl{2 * j + 1}"], placed[f"xm{j}"]
         even.via(DRAIN_U, LEAF_TRACKS["l"])
         odd.via(DRAIN_U, LEAF_TRACKS["l"])
-        tile.rect(METAL2, even.px(DRAIN_U) - end, y - TRACK / 2, odd.px(DRAIN_U) + end, y + TRACK / 2)
+        tile.box(METAL2, even.px(DRAIN_U) - end, y - TRACK / 2, odd.px(DRAIN_U) + end, y + TRACK / 2)
         middle.via(0, TREE_VIA_Y)
-        tile.rect(METAL2, middle.x - TRACK / 2, TREE_VIA_Y - end, middle.x + TRACK / 2, y + TRACK / 2)
+        tile.box(METAL2, middle.x - TRACK / 2, TREE_VIA_Y - end, middle.x + TRACK / 2, y + TRACK / 2)
 
     # Middle outputs m0 and m1
     y = TREE_TRACKS["m"]
@@ -231,15 +211,15 @@ def draw(layout):
         first.via(DRAIN_U, y)
         second.via(DRAIN_U, y)
         root.via(0, y)
-        tile.rect(METAL2, first.px(DRAIN_U) - end, y - TRACK / 2, second.px(DRAIN_U) + end, y + TRACK / 2)
+        tile.box(METAL2, first.px(DRAIN_U) - end, y - TRACK / 2, second.px(DRAIN_U) + end, y + TRACK / 2)
 
     # Output to the bottom edge
     y = TREE_TRACKS["out"]
     left, right = placed["xr0"], placed["xr1"]
     left.via(DRAIN_U, y)
     right.via(DRAIN_U, y)
-    tile.rect(METAL2, left.px(DRAIN_U) - end, y - TRACK / 2, right.px(DRAIN_U) + end, y + TRACK / 2)
-    tile.rect(METAL2, WIDTH / 2 - PIN / 2, 0, WIDTH / 2 + PIN / 2, y + TRACK / 2)
+    tile.box(METAL2, left.px(DRAIN_U) - end, y - TRACK / 2, right.px(DRAIN_U) + end, y + TRACK / 2)
+    tile.box(METAL2, WIDTH / 2 - PIN / 2, 0, WIDTH / 2 + PIN / 2, y + TRACK / 2)
     tile.pin("out", WIDTH / 2, PIN / 2)
 
     # Substrate and well ties
