@@ -28,8 +28,9 @@ RAIL = 0.48
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
-# The tree is lifted 0.24 um off the bottom edge. Its out wire reaches its
-# own lower edge on Metal2, and the mirrored stage below would meet it there.
+# The tree is lifted 0.36 um off the bottom edge, so that a VSSA shield on
+# Metal2 fits on the edge between its out wire and that of the mirrored
+# stage below (Metal2 width and space).
 #
 # The cells stand 0.04 um above the tree's top rail, so that the pSD of their
 # substrate ties keeps 0.30 um from the tree's leaf NMOS gates (pSD.j). Both
@@ -37,7 +38,7 @@ RAIL = 0.48
 # tree's tie at the seam is filled (pSD.b).
 COLUMN   = delay_cell.WIDTH
 ROW      = delay_cell.HEIGHT
-LIFT     = 0.24
+LIFT     = 0.36
 RISE     = 0.04
 TREE     = (0.0, LIFT)
 CELLS_Y  = LIFT + tg_mux8.HEIGHT + RISE
@@ -100,6 +101,15 @@ VSSA_X = STRIP_X + 0.60
 VDDA_X = STRIP_X + 1.56
 STRAP  = 0.72
 
+# Ring-node shields. Stacked stages face each other across both edges: the
+# trees' out wires across the bottom edge, the in buses across the top. In
+# the ring, nodes k and k + 4 switch together in opposite directions, and
+# without the shields the coupling between facing nodes shifted tf - tr of
+# the odd stages against the even ones by 350 ps in the extracted array.
+OUT_SHIELD = (0.40, 30.32)      # span of the tree's Metal2 tracks
+OUT_TIES   = (0.60, 15.36, 30.12)
+IN_SHIELD  = (0.40, 45.60)      # stops short of the array's VSSA pin
+
 
 # ----------------------------------------------------------------------------
 # Drawing helpers
@@ -153,13 +163,31 @@ def draw(layout):
     for x in TREE_TIES:
         stage.box(PSD, x + 0.28, CELLS_Y - 0.18, x + 0.57, CELLS_Y + 0.18)
 
-    # The driver's substrate tie stops 0.09 um above the bottom edge, where a
+    # The driver's substrate tie stops 0.21 um above the bottom edge, where a
     # mirrored stage below puts its own. Both are run down to the edge to
     # merge (Act.b, pSD.b).
     tie_x = DRIVER[0] + select_driver.WIDTH / 2
-    for layer, half, low, top in ((ACTIV, 0.50, 0, 0.10), (SUBSTRATE, 0.50, 0, 0.10),
-                                  (PSD, 0.53, -0.03, 0.07)):
+    for layer, half, low, top in ((ACTIV, 0.50, 0, LIFT - 0.14),
+                                  (SUBSTRATE, 0.50, 0, LIFT - 0.14),
+                                  (PSD, 0.53, -0.03, LIFT - 0.17)):
         stage.box(layer, tie_x - half, low, tie_x + half, top)
+
+    # node shields: VSSA on the bottom edge, tied down to the tree's rail,
+    # and VDDA over the top rail, tied down to it
+    stage.box(METAL1, 0, -WIRE / 2 - 0.02, tg_mux8.WIDTH, LIFT)
+    stage.wire(METAL2, [(OUT_SHIELD[0], 0), (OUT_SHIELD[1], 0)])
+    for x in OUT_TIES:
+        stage.box(VIA1, x - CUT / 2, -CUT / 2, x + CUT / 2, CUT / 2)
+    stage.wire(METAL3, [(IN_SHIELD[0], HEIGHT), (IN_SHIELD[1], HEIGHT)], BUS)
+    stage.via(VIA1, METAL1, METAL2, IN_SHIELD[1], HEIGHT)
+    stage.via(VIA2, METAL2, METAL3, IN_SHIELD[1], HEIGHT)
+    stage.box(METAL2, IN_SHIELD[1] - PIN / 2, HEIGHT - PIN / 2,
+              IN_SHIELD[1] + PIN / 2, HEIGHT + PIN / 2)
+
+    # The tree's bottom substrate ties sit 0.08 um above the edge, too close
+    # to the mirrored stage's for two pSD regions (pSD.b), so theirs merge.
+    for x in tg_mux8.PTAPS_LOW:
+        stage.box(PSD, x - 0.28, -0.03, x + 0.28, 0.10)
 
     # cell outputs onto the tree inputs, across the shared rail
     for k in range(8):
