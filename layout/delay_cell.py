@@ -31,39 +31,41 @@ DEVICES = [
 ]
 
 # ----------------------------------------------------------------------------
-# Wiring, (x1, y1, x2, y2) in um
+# Wiring by net, (x1, y1, x2, y2) in um
 # ----------------------------------------------------------------------------
-POLY = [
-    (0.76, 2.80, 1.73, 3.10),                   # in, joins both gates
-    (2.14, 1.78, 2.92, 2.02),                   # vbn, joins the footer fingers
-    (2.92, 1.78, 3.27, 2.10),
-]
+# The in poly joins both gates and the out strap both drains. The dummy tile
+# draws its own in their place and takes the rest from these tables.
+POLY = {
+    "in":  [(0.76, 2.80, 1.73, 3.10)],
+    "vbn": [(2.14, 1.78, 2.92, 2.02),           # joins the footer fingers
+            (2.92, 1.78, 3.27, 2.10)],
+}
 
-CONTACTS = [
-    (0.83, 2.87, 0.99, 3.03),                   # in
-    (3.04, 1.87, 3.20, 2.03),                   # vbn
-]
+CONTACTS = {
+    "in":  [(0.83, 2.87, 0.99, 3.03)],
+    "vbn": [(3.04, 1.87, 3.20, 2.03)],
+}
 
-METAL1 = [
-    (1.87, 0.00, 2.03, 0.42),                   # footer sources to VSSA
-    (3.03, 0.00, 3.19, 0.42),
-    (2.45, 1.62, 2.61, 1.96),                   # foot
-    (1.33, 1.80, 2.61, 1.96),
-    (1.33, 1.80, 1.49, 2.14),
-    (1.84, 2.14, 2.00, 3.96),                   # out
-    (1.815, 2.80, 2.025, 3.10),
-    (1.33, 3.96, 1.49, 4.80),                   # xmp source to VDDA
-    (0.78, 2.75, 1.04, 3.15),                   # in
-    (2.99, 1.82, 3.25, 2.18),                   # vbn
-]
+METAL1 = {
+    "vssa": [(1.87, 0.00, 2.03, 0.42),          # footer sources
+             (3.03, 0.00, 3.19, 0.42)],
+    "foot": [(2.45, 1.62, 2.61, 1.96),
+             (1.33, 1.80, 2.61, 1.96),
+             (1.33, 1.80, 1.49, 2.14)],
+    "out":  [(1.84, 2.14, 2.00, 3.96),
+             (1.815, 2.80, 2.025, 3.10)],
+    "vdda": [(1.33, 3.96, 1.49, 4.80)],         # xmp source
+    "in":   [(0.78, 2.75, 1.04, 3.15)],
+    "vbn":  [(2.99, 1.82, 3.25, 2.18)],
+}
 
-VIAS = [(0.91, 2.95), (1.92, 2.95), (3.12, 2.00)]
+VIAS = {"in": (0.91, 2.95), "out": (1.92, 2.95), "vbn": (3.12, 2.00)}
 VIA  = 0.19
 
-METAL2 = [
-    (0.67, 2.80, 1.15, 4.56),                   # in
-    (1.78, 0.12, 2.06, 3.10),                   # out
-]
+METAL2 = {
+    "in":  (0.67, 2.80, 1.15, 4.56),
+    "out": (1.78, 0.12, 2.06, 3.10),
+}
 
 # Pins are 0.48 um squares on Metal2, text on 10/25 where both the kit's LVS
 # deck and Magic pick it up. The array drops vbn and in from Metal3 lines.
@@ -93,12 +95,13 @@ def draw(layout):
     tile.box(kit.NWELL, *NWELL)
 
     # wiring
-    for layer, rects in ((kit.POLY, POLY), (kit.CONT, CONTACTS), (kit.METAL1, METAL1)):
-        for rect in rects:
-            tile.box(layer, *rect)
-    for x, y in VIAS:
+    for layer, nets in ((kit.POLY, POLY), (kit.CONT, CONTACTS), (kit.METAL1, METAL1)):
+        for rects in nets.values():
+            for rect in rects:
+                tile.box(layer, *rect)
+    for x, y in VIAS.values():
         tile.box(kit.VIA1, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
-    for rect in METAL2:
+    for rect in METAL2.values():
         tile.box(kit.METAL2, *rect)
 
     # pins
