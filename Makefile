@@ -99,7 +99,7 @@ logic-test: $(GATES)
 # The delay array and its tiles, one script a block, on the kit's PCells.
 # A block's script places the tiles of the blocks below it, so every GDS
 # depends on every script.
-LAYOUT_CELLS   := delay_cell tg_mux8 select_driver ring_stage delay_array
+LAYOUT_CELLS   := delay_cell delay_dummy tg_mux8 select_driver ring_stage delay_array
 LAYOUT_SCRIPTS := $(wildcard layout/*.py)
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
@@ -108,15 +108,19 @@ build/layout/%.gds: layout/%.py $(LAYOUT_SCRIPTS)
 	$(KLAYOUT_PYTHON) $<
 
 # The array's hierarchy for LVS. The schematic's wire estimates are ideal
-# capacitors, which the drawn wires replace, so they are left out here.
-LVS_SOURCES := $(addprefix spice/,delay_cell.sp tg_mux8.sp select_driver.sp ring_stage.sp delay_array.sp)
+# capacitors, which the drawn wires replace, so they are left out here. The
+# dummy rows at the column's ends join delay_array in this netlist alone, so
+# that spice/delay_array.sp and the benches keep the ring without them. The
+# grep stops the build if the instance line was not inserted.
+LVS_SOURCES := $(addprefix spice/,delay_cell.sp delay_dummy.sp tg_mux8.sp select_driver.sp ring_stage.sp delay_array.sp)
 
 lvs-netlist: build/lvs/delay_array.sp
 
 build/lvs/delay_array.sp: $(LVS_SOURCES)
 	mkdir -p $(@D)
 	{ echo "* delay_array for LVS, written by make lvs-netlist from spice/"; \
-	  cat $^ | grep -v '^cw_'; } > $@
+	  cat $^ | grep -v '^cw_' | sed '/^\.ends delay_array$$/i xdummy vdda vssa delay_dummy_rows'; } > $@
+	grep -q '^xdummy ' $@
 
 # The datasheet's picture of the array, committed
 layout-figure: build/layout/delay_array.gds

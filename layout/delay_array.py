@@ -10,10 +10,11 @@
 # cross every boundary between two stages, so one x cannot serve both. The
 # power straps of the stages continue from stage to stage and join all rails.
 
-from kit import (M3_PIN, M3_TEXT, M4_PIN, M4_TEXT, M5_PIN, M5_TEXT, METAL2, METAL3,
-                 METAL4, METAL5, PIN, VIA2, VIA3, VIA4, db, write)
+from kit import (M3_PIN, M3_TEXT, M4_PIN, M4_TEXT, M5_PIN, M5_TEXT, METAL1, METAL2,
+                 METAL3, METAL4, METAL5, PIN, VIA1, VIA2, VIA3, VIA4, db, write)
+import delay_dummy
 import ring_stage as stage
-from ring_stage import WIRE, Canvas
+from ring_stage import CUT, WIRE, Canvas
 
 CELL = "delay_array"
 
@@ -71,6 +72,34 @@ def node_route(k):
 
 
 # ----------------------------------------------------------------------------
+# Dummy rows
+# ----------------------------------------------------------------------------
+# The cell rows of stages 0 and 4 face the column's ends with their VDDA rail,
+# where every other row faces a row of cells. A row of dummy cells beyond
+# each end shares that rail, mirrored as the stages are. Its far VSSA rail
+# runs on to the strip, and both straps continue across it, as they would in
+# a further stage.
+ROW = stage.ROW
+
+
+def dummy_row(layout):
+    cell = layout.create_cell("delay_dummy_row")
+    row = Canvas(layout, cell)
+
+    tile = delay_dummy.draw(layout)
+    for j in range(8):
+        row.place(tile, db.DTrans(j * stage.COLUMN, 0))
+
+    row.box(METAL1, 8 * stage.COLUMN, -stage.RAIL / 2, WIDTH, stage.RAIL / 2)
+    for x in (stage.VSSA_X, stage.VDDA_X):
+        row.box(METAL2, x - stage.STRAP / 2, -stage.RAIL / 2, x + stage.STRAP / 2, ROW)
+    for dx in (-0.205, 0.205):
+        x = stage.VSSA_X + dx
+        row.box(VIA1, x - CUT / 2, -CUT / 2, x + CUT / 2, CUT / 2)
+    return cell
+
+
+# ----------------------------------------------------------------------------
 # Array
 # ----------------------------------------------------------------------------
 
@@ -82,6 +111,11 @@ def draw(layout):
     ring = stage.draw(layout)
     for k in ORDER:
         array.place(ring, placement(k))
+
+    # dummy rows, VDDA on the column's ends
+    ends = dummy_row(layout)
+    array.place(ends, db.DTrans(db.DTrans.M0, 0, HEIGHT + ROW))
+    array.place(ends, db.DTrans(0, -ROW))
 
     # ring nodes, each with a stub to its pin on the left edge
     for k in range(8):
@@ -119,7 +153,7 @@ def draw(layout):
             array.box(METAL2, x - PIN / 2, y - PIN / 2, x + PIN / 2, y + PIN / 2)
             array.via(VIA2, METAL2, METAL3, x, y)
 
-    # supply pins at the top edge
+    # supply pins at the column's top
     array.pin("VDDA", stage.VDDA_X, HEIGHT, METAL3, M3_PIN, M3_TEXT)
     array.via(VIA2, METAL2, METAL3, stage.VSSA_X, HEIGHT - PIN / 2)
     array.pin("VSSA", stage.VSSA_X, HEIGHT - PIN / 2, METAL3, M3_PIN, M3_TEXT)
