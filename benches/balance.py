@@ -39,11 +39,19 @@ C_VBN     = 0.4e-12     # gates of the 64 footers, for the start-up only
 
 # Array, released once
 T_RELEASE = 2e-9
-LATE      = 0.4e-9      # edge B's release, about (tf - tr) / 2 at typical
+LATE      = 0.4e-9      # edge B's release in the first run
 EDGE      = 0.1e-9
 T_FIRST   = 60e-9       # two laps and more at the slowest corner
 LAPS      = 2.5         # later runs stop this many laps of the first one after release
 T_MAX     = 50e-12
+CENTRED   = 0.02        # largest offset of edge B from its place, in laps
+
+# Falls at even nodes come from edge A and falls at odd nodes from edge B,
+# and a cell's delay depends on how long its output has rested. Edge B is
+# placed (tf - tr) / 2 short of half a lap behind edge A, where every cell
+# rests as long before its fall, and as long before its rise, as any other.
+# tf - tr of even and odd stages is then read alike. The first run finds that
+# release.
 
 OPTIONS = ["method=gear reltol=1e-4 klu", "method=gear reltol=1e-4 trtol=1 klu"]
 
@@ -107,7 +115,7 @@ def step(name, vdd, at, rising):
     return f"v{name} {name} 0 pwl(0 {low} {at:.4g} {low} {at + EDGE:.4g} {high})"
 
 
-def array_deck(header, netlist, vdd, position, bias, stop, options):
+def array_deck(header, netlist, vdd, position, bias, late, stop, options):
     nodes = " ".join(f"n{k}" for k in range(8))
     bits = challenge(position)
     lines = [
@@ -121,8 +129,8 @@ def array_deck(header, netlist, vdd, position, bias, stop, options):
         step("rst", vdd, T_RELEASE, False),
         step("rstb", vdd, T_RELEASE, True),
         step("ev", vdd, T_RELEASE, True),
-        step("rst4", vdd, T_RELEASE + LATE, False),
-        step("ev4", vdd, T_RELEASE + LATE, True),
+        step("rst4", vdd, T_RELEASE + late, False),
+        step("ev4", vdd, T_RELEASE + late, True),
         "",
         "xbias en vbn vdda 0 ctat_bias",
         f"xarray {nodes} vbn",
@@ -146,12 +154,12 @@ def array_deck(header, netlist, vdd, position, bias, stop, options):
     return "\n".join(lines)
 
 
-def run_position(folder, header, netlist, vdd, position, bias, stop):
+def run_position(folder, header, netlist, vdd, position, bias, late, stop):
     folder.mkdir(parents=True, exist_ok=True)
     ngspice_run.spiceinit(folder)
     text, retries = ngspice_run.run(
         folder, "array.sp",
-        lambda options: array_deck(header, netlist, vdd, position, bias, stop, options),
+        lambda options: array_deck(header, netlist, vdd, position, bias, late, stop, options),
         OPTIONS, MINUTES)
 
     # A failed operating point goes on as a transient from zero
@@ -165,8 +173,8 @@ def run_position(folder, header, netlist, vdd, position, bias, stop):
     record = load(folder / "array.txt", ["time"] + NODES)
     t = record["time"]
     nodes = [record[name] for name in NODES]
-    period = np.diff(balance.crossings(t, nodes[0], vdd / 2, "falling", start=T_RELEASE))
-    return balance.stage_skews(t, nodes, vdd, T_RELEASE), period, retries
+    lap, offset = balance.edge_offset(t, nodes[0], vdd, T_RELEASE)
+    return t, nodes, lap, offset, retries
 
 
 # ----------------------------------------------------------------------------
@@ -186,16 +194,22 @@ def main():
 
     bias = settle_bias(work / "bias", header, vdd)
 
-    # The first run sets the length of the others
-    skews, retries, stop = [], 0, T_RELEASE + T_FIRST
+    # Edge B in its place
+    t, nodes, lap, offset, retries = run_position(work / "centring", header, netlist, vdd, 0,
+                                                  bias, LATE, T_RELEASE + T_FIRST)
+    target = -balance.stage_skews(t, nodes, vdd, T_RELEASE).mean() / 2
+    late = LATE - offset + target
+    stop = T_RELEASE + late + LAPS * lap
+
+    skews, offsets = [], []
     for position in range(POSITIONS):
-        skew, period, retried = run_position(work / f"position{position}", header, netlist,
-                                             vdd, position, bias, stop)
-        if position == 0:
-            if period.size < 2:
-                raise BenchError("edge A passes n0 fewer than three times in the first run")
-            stop = T_RELEASE + LAPS * float(period[1])
-        skews.append(skew)
+        t, nodes, lap, offset, retried = run_position(work / f"position{position}", header,
+                                                      netlist, vdd, position, bias, late, stop)
+        if abs(offset - target) > CENTRED * lap:
+            raise BenchError(f"edge B is {(offset - target) / lap:+.3f} laps off its place "
+                             f"at position {position}")
+        skews.append(balance.stage_skews(t, nodes, vdd, T_RELEASE))
+        offsets.append((offset - target) / lap)
         retries += retried
 
     # skews[stage][position]
@@ -204,6 +218,8 @@ def main():
         print(f"stage{stage}_skew_ps = {row.mean() * 1e12:.2f}")
         print(f"stage{stage}_range_ps = {np.ptp(row) * 1e12:.2f}")
     print(format_figures(balance.figures(table)))
+    print(f"edge_offset_max_pct = {np.abs(offsets).max() * 100:.3g}")
+    print(f"late_ns = {late * 1e9:.4g}")
     print(f"vbn_v = {bias['vbn']:.5g}")
     print(f"simulator_retries = {retries}")
 

@@ -48,6 +48,23 @@ def stage_skews(t, nodes, vdd, t_release, passage=1):
     return np.array(skews)
 
 
+def edge_offset(t, n0, vdd, t_release, passage=1):
+    """Lap and the lag of edge B behind edge A at n0 less half a lap, in s.
+
+    Edge A makes the falls of n0 and edge B its rises.
+    """
+    level = vdd / 2
+    falls = crossings(t, n0, level, "falling", start=t_release)
+    if falls.size < passage + 2:
+        raise WaveformError(f"edge A passes n0 {falls.size} times after the release, "
+                            f"{passage + 2} needed")
+    lap = falls[passage + 1] - falls[passage]
+    rises = crossings(t, n0, level, "rising", start=falls[passage], end=falls[passage + 1])
+    if rises.size != 1:
+        raise WaveformError(f"{rises.size} rises of n0 within one lap of edge A")
+    return lap, rises[0] - falls[passage] - lap / 2
+
+
 # ----------------------------------------------------------------------------
 # Figures over all challenges
 # ----------------------------------------------------------------------------
