@@ -5,7 +5,7 @@
 #
 # Stages are stacked 0, 7, 1, 6, 2, 5, 3, 4 from the top, and 4 to 7 are
 # mirrored, so that neighbours share a rail. Each ring node then runs on one
-# Metal4 track across exactly one stage: nodes that go down the column use
+# Metal5 track across exactly one stage: nodes that go down the column use
 # the left track, nodes that go up the right one. A down and an up node both
 # cross every boundary between two stages, so one x cannot serve both. The
 # power straps of the stages continue from stage to stage and join all rails.
@@ -32,6 +32,16 @@ DOWN, UP = stage.NODE_X
 # of the in bus into their own stages. The two that land on a stage next to
 # the column's end run on past its in bus by that much, off the column.
 TRACK = PITCH + stage.OUT_Y + (PITCH - stage.IN_Y)
+
+# A node track crosses the cells and the tree of a stage that it does not
+# drive. Drawn on Metal4 over them, n1 and n5, which switch together in
+# opposite directions, each coupled 0.4 fF into the other's load cells, and
+# tf - tr of stages 1 and 5 rose by about 30 ps. The tracks run on Metal5
+# over a VSSA strip on Metal4, open only around the via stacks that land the
+# nodes, and the strips are tied to VSSA at the column's top.
+SHIELD = 0.66                   # half width of a strip
+HOLE   = 0.42                   # half width of the opening at a via stack
+LAND   = 0.40                   # Metal4 of a via stack, for its area (M4.d)
 
 
 def mirrored(k):
@@ -118,14 +128,34 @@ def draw(layout):
     array.place(ends, db.DTrans(0, -ROW))
 
     # ring nodes, each with a stub to its pin on the left edge
+    stacks = {DOWN: [], UP: []}
     for k in range(8):
         x, source, sink, end, pin_y = node_route(k)
-        array.via(VIA3, METAL3, METAL4, x, source)
-        array.via(VIA3, METAL3, METAL4, x, sink)
-        array.wire(METAL4, [(x, source), (x, end)])
-        array.via(VIA4, METAL4, METAL5, x, pin_y)
+        for y in (source, sink):
+            array.via(VIA3, METAL3, METAL4, x, y)
+            array.via(VIA4, METAL4, METAL5, x, y)
+            array.box(METAL4, x - LAND / 2, y - LAND / 2, x + LAND / 2, y + LAND / 2)
+            stacks[x].append(y)
+        array.wire(METAL5, [(x, source), (x, end)])
         array.wire(METAL5, [(PIN / 2, pin_y), (UP, pin_y)])
         array.pin(f"n{k}", PIN / 2, pin_y, METAL5, M5_PIN, M5_TEXT)
+
+    # track shields, solid at the sides and open around each stack
+    low, high = -ROW / 2, HEIGHT + ROW / 2
+    for x, landings in stacks.items():
+        for side in (-1, 1):
+            array.box(METAL4, x + side * HOLE, low, x + side * SHIELD, high)
+        edges = [low] + [y + sign * HOLE for y in sorted(landings) for sign in (-1, 1)] + [high]
+        for y1, y2 in zip(edges[::2], edges[1::2]):
+            array.box(METAL4, x - HOLE, y1, x + HOLE, y2)
+
+    # The strips join a Metal4 line over the top dummy row, which drops onto
+    # the VSSA strap.
+    tie_y = high - SHIELD
+    array.box(METAL4, DOWN - SHIELD, tie_y - SHIELD / 2, stage.VSSA_X + PIN / 2, tie_y + SHIELD / 2)
+    array.via(VIA3, METAL3, METAL4, stage.VSSA_X, tie_y)
+    array.via(VIA2, METAL2, METAL3, stage.VSSA_X, tie_y)
+    array.box(METAL3, stage.VSSA_X - PIN / 2, tie_y - PIN / 2, stage.VSSA_X + PIN / 2, tie_y + PIN / 2)
 
     # vbn trunk
     array.wire(METAL4, [(stage.VBN_X, 0), (stage.VBN_X, HEIGHT)])

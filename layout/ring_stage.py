@@ -108,7 +108,13 @@ STRAP  = 0.72
 # the odd stages against the even ones by 350 ps in the extracted array.
 OUT_SHIELD = (0.40, 30.32)      # span of the tree's Metal2 tracks
 OUT_TIES   = (0.60, 15.36, 30.12)
+STUB_TIES  = (13.10, 17.60)     # Metal3 shield under the out stubs, onto Metal2
 IN_SHIELD  = (0.40, 45.60)      # stops short of the array's VSSA pin
+
+# The cells' in pins on Metal2 face those of the mirrored row across the
+# VDDA rail, and the out stubs on Metal3 those of the mirrored stage across
+# the bottom edge, so both get a line of their own layer on the edge too.
+EDGE_LINE = 0.30
 
 
 # ----------------------------------------------------------------------------
@@ -183,6 +189,11 @@ def draw(layout):
     stage.via(VIA2, METAL2, METAL3, IN_SHIELD[1], HEIGHT)
     stage.box(METAL2, IN_SHIELD[1] - PIN / 2, HEIGHT - PIN / 2,
               IN_SHIELD[1] + PIN / 2, HEIGHT + PIN / 2)
+    stage.box(METAL2, IN_SHIELD[0], HEIGHT - EDGE_LINE / 2, IN_SHIELD[1], HEIGHT + EDGE_LINE / 2)
+    stage.box(METAL3, STUB_TIES[0] - EDGE_LINE / 2, -EDGE_LINE / 2,
+              STUB_TIES[1] + EDGE_LINE / 2, EDGE_LINE / 2)
+    for x in STUB_TIES:
+        stage.box(VIA2, x - CUT / 2, -CUT / 2, x + CUT / 2, CUT / 2)
 
     # The tree's bottom substrate ties sit 0.08 um above the edge, too close
     # to the mirrored stage's for two pSD regions (pSD.b), so theirs merge.
