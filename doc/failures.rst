@@ -389,3 +389,50 @@ the two tiles (pSD.b) is filled. In the mirrored stack the tree's out wire at
 its lower edge would touch the mirror's, so the tree sits 0.24 um above the
 stage's edge, and the select driver's substrate tie is run to the edge to
 merge with its mirror's (Act.b, pSD.b).
+
+21 Systematic dT of the drawn array
+===================================
+
+The balance row asks for at most 40 ps of systematic dT over all challenges,
+from tf - tr of the 64 cells in the extracted array without mismatch. Each
+figure below is the balance bench at tt (``signoff sim signoff/delay_array.toml
+balance --corner tt``) at the commit named.
+
+The bench itself first read 15 ps on the schematic, where there is no wire at
+all. Falls at even nodes come from edge A and falls at odd nodes from edge B,
+and a cell's delay depends on how long its output has rested. With edge B
+half a lap behind edge A the schematic read 44 ps, and with it a further
+(tf - tr) / 2 behind, 99 ps. Edge B is now placed (tf - tr) / 2 short of half
+a lap, found from a first run, where every cell rests as long before each
+edge as any other, and the schematic reads 3.2 ps (commit c36a5fa).
+
+Three layouts were tried.
+
+1. The first drawn array gave 352 ps (commit a9c1fe2 with the bench, edge B
+   released 0.4 ns late). Odd stages read 100 ps more tf - tr than even ones.
+   Stacked stages face each other: in buses across the VDDA rail, the trees'
+   out wires across the bottom edge. The facing in buses of stages 6 and 2
+   carry n5 and n1, which switch together in opposite directions, and their
+   1.44 fF of coupling counts twice in both.
+2. A VSSA line on Metal2 between the facing out wires, with the trees raised
+   to 0.36 um off the edge to make room, and a VDDA line on Metal3 over the
+   rail between the in buses, gave 119 ps (commit c36a5fa). Coupling between
+   n1 and n5 fell only to 0.40 fF: most of it came from the Metal4 track of
+   each node, which crosses the load cells of the other.
+3. The tracks moved to Metal5 over a VSSA strip on Metal4, open only at the
+   via stacks, and lines of their own layer went between the facing in pins
+   (Metal2) and out stubs (Metal3). n1 to n5 fell to 0.15 fF and the figure
+   to 71 ps (commit b33669c), with the node load up from 13.8 to 19.2 fF.
+
+The 71 ps split in two parts, found by grounding couplings in copies of the
+extracted netlist. The 0.15 fF left between n1 and n5, mostly between the
+facing cells themselves, accounts for 31 ps of odd-over-even tf - tr; with
+every coupling between nodes grounded the figure is 44 ps. The other part is
+a pattern over the cell positions, common to all stages and 10 ps from end
+to end: the cells at the row's ends lack a neighbour that switches with
+them, and the paths of the tree see different concurrently driven branches
+beside them. Each stage can pick its highest or lowest cell, so the pattern
+alone adds about four times its span. Both need a layout change of the cell
+row and the tree (a gap between facing rows, dummy cells that switch at the
+row's ends, and tree paths with the same neighbours), which is not drawn
+yet. The row stays open.
