@@ -255,11 +255,19 @@ def figures(rows):
     # as their real share in 60 draws.
     both = share(skew, footer, previous)
     gate_n, gate_p = gates[:, 0::2].sum(axis=1), gates[:, 1::2].sum(axis=1)
+
+    # dT of a ring adds the eight stages with alternating signs, and each
+    # stage's skew shares the previous stage's footer with its neighbour, so
+    # the eight neighbour pairs of the ring subtract their covariance.
+    chains = (skew - skew.mean()).reshape(CHAINS, LENGTH - 2)
+    neighbours = (chains[:, :-1] * chains[:, 1:]).mean()
+    dt_variance = 8 * skew.var(ddof=1) - 16 * neighbours
     return {
         "tf_ns":               tf.mean() * 1e9,
         "tr_ns":               tr.mean() * 1e9,
         "tf_sigma_pct":        100 * tf.std(ddof=1) / tf.mean(),
         "skew_sigma_ns":       skew.std(ddof=1) * 1e9,
+        "dt_sigma_ns":         np.sqrt(dt_variance) * 1e9,
         "footer_share":        share(skew, footer),
         "footer_share_both":   both,
         "tg_share":            share(skew, footer, previous, gate_n, gate_p) - both,

@@ -76,6 +76,24 @@ def test_figures_of_synthetic_draws():
     assert result["tg_share"] == pytest.approx(0.0, abs=1e-6)
 
 
+def test_dt_sigma_counts_the_neighbours():
+    # Each skew shares one draw with the stage before it, skew = u_k - u_(k-1),
+    # so the alternating sum of a ring adds 2 u_k and dT has 32 sigma^2.
+    rng = np.random.default_rng(7)
+    length = stage.LENGTH - 2
+    u = rng.normal(0, 10e-12, (stage.CHAINS, length + 1))
+    skew = (u[:, 1:] - u[:, :-1]).reshape(-1)
+    footer, other = orthogonal()
+    rows = np.zeros((stage.CHAINS * length, 12))
+    rows[:, 0] = 2.4e-9 + skew
+    rows[:, 1] = 1.2e-9
+    rows[:, 2] = footer
+    rows[:, 3] = other
+    result = stage.figures(rows)
+    assert result["dt_sigma_ns"] == pytest.approx(np.sqrt(32) * 0.01, rel=0.3)
+    assert result["skew_sigma_ns"] == pytest.approx(np.sqrt(2) * 0.01, rel=0.3)
+
+
 # ----------------------------------------------------------------------------
 # Delays
 # ----------------------------------------------------------------------------
