@@ -128,24 +128,31 @@ typical, which the gates bench includes.
 ========
 
 The delay array is drawn on the kit's PCells by layout/delay_array.py
-(`make layout`). A ring stage is one tile of 48.00 by 15.40 um that holds the
+(`make layout`). A ring stage is one tile of 48.00 by 15.52 um that holds the
 transmission-gate tree at the bottom, the eight delay cells in a row on the
 tree's upper VSSA rail, and the select driver to the right, with the eight
 select lines routed alike in the gap between them. Eight copies of the tile
 are stacked in the order 0, 7, 1, 6, 2, 5, 3, 4 from the top, and stages 4 to
 7 are mirrored. Every ring node, the return of n7 included, then runs across
-exactly one stage on a Metal4 track, the falling half of the order on one
-track and the rising half on another. The array measures 48.00 by 123.20 um
-(5914 um2).
+exactly one stage on a Metal5 track, the falling half of the order on one
+track and the rising half on another. A row of eight dummy delay cells, with
+every terminal on its rail, closes each end of the column. The array measures
+48.00 by 134.72 um (6467 um2).
 
-Figure 3 shows the array (scripts/plot_layout.py, commit 335930c).
+Stacked stages face each other across both edges of a tile, and in the ring
+nodes k and k + 4 switch together in opposite directions. The node wiring is
+therefore shielded: a VSSA strip on Metal4 under each track, open only at the
+via stacks, a VSSA line on Metal2 and one on Metal3 on the edge between the
+trees' out wires, and a VDDA line on Metal2 and one on Metal3 over the rail
+between the facing cell rows.
+
+Figure 3 shows the array (scripts/plot_layout.py, commit b33669c).
 
 .. image:: figures/delay_array.png
 
 The wiring capacitance of each ring node, extracted by signoff from the array
-of commit 335930c in a configuration outside the repository, is given below.
-The two nodes that land on the stages at the ends of the column carry 0.15 fF
-less, because no in bus of a further stage faces them.
+of commit b33669c, is given below. Between facing nodes 0.15 fF is left
+(n0 and n6, n1 and n5, n2 and n4) and 0.06 fF across the trees' edge.
 
 .. list-table::
    :header-rows: 1
@@ -160,17 +167,23 @@ less, because no in bus of a further stage faces them.
      - n6
      - n7
    * - Wiring (fF)
-     - 13.78
-     - 13.78
-     - 13.78
-     - 13.63
-     - 13.79
-     - 13.79
-     - 13.79
-     - 13.63
+     - 19.23
+     - 19.23
+     - 19.23
+     - 19.17
+     - 19.23
+     - 19.23
+     - 19.23
+     - 19.20
 
 The array has its own sign-off configuration (signoff/delay_array.toml) with
-DRC, LVS and extraction. LVS compares the layout with the schematic
-hierarchy less its wire estimates (`make lvs-netlist`). Dummy cells at the
-ends of the array, the bench of its balance row, and the macro's runs on the
-extracted array are not built yet.
+DRC, LVS, extraction and the balance row. The balance bench runs the
+extracted array without mismatch eight times, each with one cell position in
+every stage, and reads tf - tr of every cell in the second lap. Edge B is
+placed (tf - tr) / 2 short of half a lap behind edge A, found from a first
+run, so that every cell rests as long before each edge as any other. The
+largest systematic dT over all challenges takes the highest or the lowest
+cell of every stage. It is 3.2 ps on the schematic and 71 ps on the extracted
+array at typical (commit b33669c), against 40 ps: 31 ps of odd-over-even
+tf - tr from the coupling left between n1 and n5, and a pattern over the
+cell positions, 10 ps from end to end in every stage.
