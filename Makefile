@@ -107,20 +107,14 @@ layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 build/layout/%.gds: layout/%.py $(LAYOUT_SCRIPTS)
 	$(KLAYOUT_PYTHON) $<
 
-# The array's hierarchy for LVS. The schematic's wire estimates are ideal
-# capacitors, which the drawn wires replace, so they are left out here. The
-# dummy rows at the column's ends join delay_array in this netlist alone, so
-# that spice/delay_array.sp and the benches keep the ring without them. The
-# grep stops the build if the instance line was not inserted.
+# The array's hierarchy in one file, for the array's own configuration
 LVS_SOURCES := $(addprefix spice/,delay_cell.sp delay_dummy.sp tg_mux8.sp select_driver.sp ring_stage.sp delay_array.sp)
 
 lvs-netlist: build/lvs/delay_array.sp
 
 build/lvs/delay_array.sp: $(LVS_SOURCES)
 	mkdir -p $(@D)
-	{ echo "* delay_array for LVS, written by make lvs-netlist from spice/"; \
-	  cat $^ | grep -v '^cw_' | sed '/^\.ends delay_array$$/i xdummy vdda vssa delay_dummy_rows'; } > $@
-	grep -q '^xdummy ' $@
+	{ echo "* delay_array for LVS, written by make lvs-netlist from spice/"; cat $^; } > $@
 
 # The datasheet's picture of the array, committed
 layout-figure: build/layout/delay_array.gds

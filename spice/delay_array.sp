@@ -14,4 +14,7 @@ xs4 n3 n4 vbn c12 c13 c14 ev4 vdda vssa ring_stage
 xs5 n4 n5 vbn c15 c16 c17 ev5 vdda vssa ring_stage
 xs6 n5 n6 vbn c18 c19 c20 ev6 vdda vssa ring_stage
 xs7 n6 n7 vbn c21 c22 c23 ev7 vdda vssa ring_stage
+
+* Dummy rows beyond stages 0 and 4, every terminal on a rail
+xdummy vdda vssa delay_dummy_rows
 .ends delay_array

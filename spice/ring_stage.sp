@@ -17,7 +17,4 @@ xmux o0 o1 o2 o3 o4 o5 o6 o7 out sel0n sel0p sel1n sel1p b1 b1n b2 b2n
 
 xsel c0 c1 c2 ev sel0n sel0p sel1n sel1p b1 b1n b2 b2n vdda vssa
 + select_driver
-
-* Wire estimate
-cw_in in vssa 4f
 .ends ring_stage

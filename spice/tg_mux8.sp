@@ -24,14 +24,6 @@ xm3 l3 m1 b1 b1n vdda vssa tgate
 * Root level
 xr0 m0 out b2n b2 vdda vssa tgate
 xr1 m1 out b2 b2n vdda vssa tgate
-
-* Wire estimate
-cw_l0 l0 vssa 1.0f
-cw_l1 l1 vssa 1.0f
-cw_l2 l2 vssa 1.0f
-cw_l3 l3 vssa 1.0f
-cw_m0 m0 vssa 1.5f
-cw_m1 m1 vssa 1.5f
 .ends tg_mux8
 
 .subckt tgate a b gn gp vdda vssa
