@@ -40,7 +40,14 @@ LOGIC   = "build/logic/lap_counter.sp"
 GATES   = "build/logic/lap_counter.v"
 WRAPPER = "benches/lap_counter_cosim.v"
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell"
-FOOTER  = "@n.xdut.xarray.xs0.xc0.xmf.nsg13_lv_nmos[delvto]"
+
+# The threshold draw of stage 0's first footer shows that a corner and its
+# golden run drew the same mismatch. In the flat extracted array the footer is
+# two devices on net xs0_xc0_foot with gate vbn, looked up in the netlist on
+# every run, because extraction numbers the devices anew.
+FOOTER      = "@n.xdut.xarray.xs0.xc0.xmf.nsg13_lv_nmos[delvto]"
+FOOTER_NET  = "xs0_xc0_foot"
+FOOTER_GATE = "vbn"
 
 # The run starts from zero (uic), because the operating point of the whole
 # macro needs gmin and source stepping at ss_cold and can stall for minutes.
@@ -175,6 +182,37 @@ def counter_loads(netlist, cells):
 
 
 # ----------------------------------------------------------------------------
+# Footer draw
+# ----------------------------------------------------------------------------
+
+def footer_probes(netlist):
+    """Threshold probes of stage 0's first footer in the array that the netlist holds.
+
+    The schematic footer is one device of two fingers. Extracted, each finger
+    is a device that draws its own threshold at the sigma of half the area,
+    and the mean of the two has the sigma of the schematic device. The bench
+    prints that mean and compares both draws between runs.
+    """
+    body, inside = [], False
+    for line in spice_lines(netlist):
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            inside = words[1] == "delay_array"
+        elif words[0] == ".ends":
+            inside = False
+        elif inside:
+            body.append(words)
+    if not body or any(words[0][0] == "x" and words[-1] == "ring_stage" for words in body):
+        return [FOOTER]
+    fingers = [words[0] for words in body
+               if words[0][0] == "x" and len(words) > 5 and words[5] == "sg13_lv_nmos"
+               and words[2] == FOOTER_GATE and FOOTER_NET in (words[1], words[3])]
+    if not fingers:
+        raise BenchError(f"{netlist}: no device with gate {FOOTER_GATE} on {FOOTER_NET}")
+    return [f"@n.xdut.xarray.{name}.nsg13_lv_nmos[delvto]" for name in fingers]
+
+
+# ----------------------------------------------------------------------------
 # Co-simulated counter
 # ----------------------------------------------------------------------------
 
@@ -260,7 +298,7 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t:.4e} {v}" for t, v in points) + ")"
 
 
-def deck(header, netlist, counter, word, vdd, vddd, options):
+def deck(header, netlist, counter, word, vdd, vddd, footer, options):
     clk = [(0, vdd), (T_FALL, vdd), (T_FALL + EDGE, 0), (T_RISE, 0), (T_RISE + EDGE, vdd)]
 
     out = [f"* OCPUF whole macro, challenge {word:06x}", "",
@@ -297,7 +335,7 @@ def deck(header, netlist, counter, word, vdd, vddd, options):
             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
             f"option {options}", "save " + " ".join(probes),
             f"tran 0.2n {T_STOP:.4e} 0 {T_MAX:.3g} uic", "wrdata puf.txt " + " ".join(probes),
-            f"print {FOOTER}", "rusage time tranpoints", ".endc", ".end"]
+            *[f"print {name}" for name in footer], "rusage time tranpoints", ".endc", ".end"]
     return "\n".join(out) + "\n"
 
 
@@ -314,26 +352,31 @@ def rename(wave):
 # ----------------------------------------------------------------------------
 
 def simulate(folder, header_text, counter, word, vdd, vddd, limit):
-    """One challenge; returns its cycle, power, retries, footer draw and time points."""
+    """One challenge; returns its cycle, power, retries, footer draws and time points."""
     folder.mkdir(parents=True, exist_ok=True)
     ngspice_run.spiceinit(folder)
     (folder / "header.spice").write_text(header_text)
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    probes = footer_probes(netlist)
     log_text, attempt = ngspice_run.run(
         folder, "puf.sp",
-        lambda options: deck(folder / "header.spice", os.environ["SIGNOFF_NETLIST"], counter,
-                             word, vdd, vddd, options),
+        lambda options: deck(folder / "header.spice", netlist, counter, word, vdd, vddd,
+                             probes, options),
         OPTIONS, MINUTES)
 
-    footer = re.findall(rf"^{re.escape(FOOTER)}\s*=\s*(\S+)", log_text, re.M)
-    if len(footer) != 1:
-        raise BenchError(f"{folder}: no mismatch draw of the stage 0 footer in the log")
+    footer = []
+    for name in probes:
+        draw = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", log_text, re.M)
+        if len(draw) != 1:
+            raise BenchError(f"{folder}: no mismatch draw of {name} in the log")
+        footer.append(float(draw[0]))
     points = re.findall(r"^Transient timepoints\s*=\s*(\d+)", log_text, re.M)
     if len(points) != 1:
         raise BenchError(f"{folder}: no count of time points in the log")
     wave = puf_measure.load(folder / "puf.txt", rename=rename)
     cycle, = puf_measure.evaluate(wave, vdd=vdd, vddd=vddd, thresh=THRESH, limit=limit)
     power = puf_measure.power_uw(wave, vdd=vdd, vddd=vddd, t_start=T_POWER[0], t_end=T_POWER[1])
-    return cycle, power, attempt, float(footer[0]), int(points[0])
+    return cycle, power, attempt, tuple(footer), int(points[0])
 
 
 def counter_view(folder, gates, vddd):
@@ -412,7 +455,7 @@ def main():
     print(f"timepoints = {points:.0f}")
     print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
     if arguments.nominal or arguments.gates:
-        print(f"footer_dvth_mv = {footer * 1e3:.5g}")
+        print(f"footer_dvth_mv = {sum(footer) / len(footer) * 1e3:.5g}")
         return
 
     # Golden responses from the same seed at the typical corner
@@ -428,7 +471,7 @@ def main():
     flips = puf_measure.flips([(c.resp, c.accepted) for c in golden],
                               [(c.resp, c.accepted) for c in cycles])
     print(f"flips = {flips}")
-    print(f"footer_dvth_mv = {footer * 1e3:.5g}")
+    print(f"footer_dvth_mv = {sum(footer) / len(footer) * 1e3:.5g}")
     print(f"same_draw = {int(footer == golden_footer)}")
 
 
