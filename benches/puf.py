@@ -34,8 +34,7 @@ T_MAX    = 20e-9        # only the quiet settle and rest take steps this long
 THRESH   = 16
 MINUTES  = 30
 
-LEVELS  = ["spice/ring_stage.sp", "spice/delay_array.sp", "spice/tap_buffer.sp",
-           "spice/phase_gen.sp", "spice/ocpuf.sp"]
+LEVELS  = ["spice/tap_buffer.sp", "spice/phase_gen.sp", "spice/ocpuf.sp"]
 LOGIC   = "build/logic/lap_counter.sp"
 GATES   = "build/logic/lap_counter.v"
 WRAPPER = "benches/lap_counter_cosim.v"

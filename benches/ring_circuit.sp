@@ -6,8 +6,6 @@
 * ============================================================================
 * Include
 * ============================================================================
-.include spice/ring_stage.sp
-.include spice/delay_array.sp
 .include spice/tap_buffer.sp
 .include spice/phase_gen.sp
 

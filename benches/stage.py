@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CHAINS  = 6             # chains run side by side in one deck
 LENGTH  = 12            # stages a chain: drive, measured, load
 MINUTES = 10
-LEVELS  = ["spice/ring_stage.sp", "spice/tap_buffer.sp"]
+LEVELS  = ["spice/tap_buffer.sp"]
 
 # Input pulse, launched from the operating point
 T_RISE  = 3e-9
