@@ -22,11 +22,17 @@ LENGTH  = 12            # stages a chain: drive, measured, load
 MINUTES = 10
 LEVELS  = ["spice/tap_buffer.sp"]
 
+# Wiring of a ring node in the drawn array, which the schematic ring_stage
+# lacks: 19.2 fF on every node n0 to n7 in the extraction of delay_array
+# (datasheet, Layout of the delay array). The tree's inner wiring, 3.4 to
+# 4.1 fF a node there, is left out.
+NODE_WIRE = 19.2e-15
+
 # Input pulse, launched from the operating point
 T_RISE  = 3e-9
 WIDTH   = 12e-9
 EDGE    = 0.5e-9
-PER_STAGE = 2.8e-9      # time a chain is given for each stage, slowest corner
+PER_STAGE = 3.2e-9      # time a chain is given for each stage, slowest corner
 T_TAIL  = 2e-9
 
 # Devices whose threshold draw is read, path of challenge 0
@@ -104,6 +110,7 @@ def deck(header, netlist, vdd):
                          f"{node(chain, stage)} vbn low low low ev vdda 0 ring_stage")
             lines.append(f"xtap{chain}_{stage} {node(chain, stage)} "
                          f"a{chain}_{stage} t{chain}_{stage} vdda 0 tap_pair")
+            lines.append(f"cw{chain}_{stage} {node(chain, stage)} 0 {NODE_WIRE:.4g}")
         loaded += [node(chain, stage) for stage in range(1, LENGTH)]
 
     # Reset devices of the ring, all off

@@ -436,3 +436,21 @@ alone adds about four times its span. Both need a layout change of the cell
 row and the tree (a gap between facing rows, dummy cells that switch at the
 row's ends, and tree paths with the same neighbours), which is not drawn
 yet. The row stays open.
+
+22 Ring period on the extracted array
+=====================================
+
+With the ring on the extracted delay array (the macro's configuration giving
+delay_array its drawn layout), the free-running period at ss_cold and 1.08 V
+rose from 21.39 ns on the schematic with wire estimates (CI run of commit
+177e441) to 27.62 ns, against at most 25 (ring bench, ``signoff sim
+signoff/ocpuf.toml ring --corner ss_cold``, with the changes of this entry
+uncommitted; 19.94 ns at tt and 1.08 V against 15.82). Cause: every ring node
+carries 19.2 fF of drawn wiring, its track as long as the return of n7 and
+laid over a VSSA strip for balance, where the schematic had estimated 4 fF.
+
+Fix: the bias's output mirror in ctat_bias went from seven units to nine
+(23.80 ns at ss_cold and 1.08 V), then to ten, 16.7 uA a footer
+(22.45 ns), which keeps a tenth of the range in hand. The stage bench,
+which runs the schematic ring_stage, now places the extracted node wiring of
+19.2 fF on each of its chain nodes.
