@@ -49,7 +49,7 @@ are given beside each device in spice/.
      - Contents
    * - delay_cell
      - Inverter (PMOS 0.7/0.13 um, NMOS 0.5/0.13 um) above an NMOS footer
-       of 2.4/0.2 um in two fingers (gm/Id about 15 /V at 27 C)
+       of 2.4/0.2 um in two fingers (about 17 uA from the bias at 27 C)
    * - tg_mux8
      - Three levels of transmission gates (0.5/0.13 um each device), 14 in
        all, every path three gates
@@ -63,8 +63,9 @@ are given beside each device in spice/.
        off
    * - tap_buffer
      - One identical inverter on every node, a second inverter to each
-       sampled tap, and two more inverters from the first inverter of n1 to
-       LAPCLK
+       sampled tap, and three inverters and a clock driver from the first
+       inverter of n1 to LAPCLK; in a sweep at tt, only dying falls of n1
+       whose lowest point lies within a band of 1 mV leave a runt on LAPCLK
    * - collapse_sampler
      - Eight static master-slave flip-flops clocked by SMP
    * - phase_gen
@@ -72,7 +73,7 @@ are given beside each device in spice/.
        RST4 and EV4 through one starved fall each
    * - ctat_bias
      - Weak-inversion beta multiplier on rsil (46 kOhm) with cascodes, rppd
-       source resistors, start-up, a seven-unit output mirror and a diode
+       source resistors, start-up, a ten-unit output mirror and a diode
        replica of the footer with 1.9 pF of cap_cmim on VBN
    * - lap_counter
      - 9-bit Gray counter and HALT on LAPCLK, capture on SMP, collapse test;

@@ -435,7 +435,9 @@ beside them. Each stage can pick its highest or lowest cell, so the pattern
 alone adds about four times its span. Both need a layout change of the cell
 row and the tree (a gap between facing rows, dummy cells that switch at the
 row's ends, and tree paths with the same neighbours), which is not drawn
-yet. The row stays open.
+yet. With the bias's mirror at ten units (Ring period on the
+extracted array) the same layout gives 48.4 ps at tt, 57.0 at ss_cold and
+48.0 at ff_hot (CI run of commit 316833c). The row stays open.
 
 22 Ring period on the extracted array
 =====================================
@@ -450,7 +452,26 @@ carries 19.2 fF of drawn wiring, its track as long as the return of n7 and
 laid over a VSSA strip for balance, where the schematic had estimated 4 fF.
 
 Fix: the bias's output mirror in ctat_bias went from seven units to nine
-(23.80 ns at ss_cold and 1.08 V), then to ten, 16.7 uA a footer
+(23.80 ns at ss_cold and 1.08 V), then to ten, about 17 uA a footer at tt
 (22.45 ns), which keeps a tenth of the range in hand. The stage bench,
 which runs the schematic ring_stage, now places the extracted node wiring of
 19.2 fF on each of its chain nodes.
+
+23 Runt LAPCLK at a collapse on the extracted array
+===================================================
+
+The CI run of commit 316833c, the first with the extracted array, reported
+one cycle in error at tt (seed 4, challenge 0): the last fall of n1 stopped
+at 0.598 V, just at the first tap inverter's trip point, for about 1 ns, and
+LAPCLK rose to 0.35 V and fell back, a runt on the counter's clock. The count
+itself was right. Cause: one inverter and the clock driver after the first
+inverter of n1 leave too little gain, so a band of dips some 5 to 8 mV wide
+(dying falls held 0.05 to 1 ns at their lowest, swept in 1 mV steps at tt in
+a deck of the tap paths alone) leaves LAPCLK at mid-rail; the changed loads
+moved one collapse of the fixed seeds into it.
+
+Fix: three inverters in place of one between the first inverter of n1 and the
+clock driver, which narrows the band to 1 mV at most in the same sweep. A
+six-transistor Schmitt trigger in place of the one inverter, tried in the
+same sweep, left 2 mV at a 0.3 ns hold, and with two inverters after it still
+1 mV at a 1 ns hold, so the plain inverters were kept.

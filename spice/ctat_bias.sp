@@ -23,7 +23,7 @@ xp2  pbias  pbias psrc2 vdda sg13_lv_pmos w=6u l=3u         $ unit
 * The output PMOS has no source resistor, so it carries the branch current
 * times exp(I*Rs/nUt). That factor falls as temperature rises and cancels the
 * rise of a footer held at a fixed gate voltage while VBN drops.
-xpo  vbn    pbias vdda  vdda sg13_lv_pmos w=60u l=3u ng=10  $ ten units, 16.7 uA, for the period against the drawn ring nodes
+xpo  vbn    pbias vdda  vdda sg13_lv_pmos w=60u l=3u ng=10  $ ten units, about 17 uA, for the period on the drawn ring nodes
 xrep vbn    vbn   vssa  vssa sg13_lv_nmos w=2.4u l=0.2u ng=2 $ exact copy of the ring footer
 xdec vbn    vssa  cap_cmim w=36u l=36u                      $ 1.9 pF against footer kickback
 

@@ -19,9 +19,15 @@ x5 n5 a5 tap5 vdda vssa tap_pair
 x6 n6 a6 tap6 vdda vssa tap_pair
 x7 n7 a7 tap7 vdda vssa tap_pair
 
-* Lap clock
-xl1 a1 lapn   vdda vssa tap_inv
-xl2 lapn lapclk vdda vssa tap_clock_driver
+* Lap clock. A fall of n1 that dies near the first inverter's trip point
+* leaves LAPCLK at mid-rail, a runt on the counter's clock, unless enough gain
+* follows. Three inverters after the first one in place of one narrow the
+* band of such dips from 5 to 8 mV to 1 mV at most (dying falls of 0.05 to
+* 1 ns at their lowest, at tt).
+xl1 a1 lap1   vdda vssa tap_inv
+xl2 lap1 lap2 vdda vssa tap_inv
+xl3 lap2 lapn vdda vssa tap_inv
+xl4 lapn lapclk vdda vssa tap_clock_driver
 .ends tap_buffer
 
 .subckt tap_pair node first tap vdda vssa

@@ -9,10 +9,11 @@ from -40 to 125 C and from 1.08 to 1.32 V against golden responses taken at
 kit's sg13_lv devices, and the only logic is a 9-bit Gray lap counter in
 SystemVerilog, synthesised to the kit's standard cells.
 
-The whole macro works at every corner as transistors on the schematic. The
-delay array is drawn (48.00 by 123.20 um), but its own sign-off and the
-macro's runs on its extracted layout are not built yet, nor are the model and
-the logic's flow. Every open item is listed in `signoff/pending`.
+The whole macro works at every corner as transistors, with its delay array
+drawn (48.00 by 134.72 um, 6466.6 um2) and run as its extracted netlist. The
+array's own configuration passes DRC, LVS and extraction; its balance row is
+missed. The model and the logic's flow are not built yet. Every open item is
+listed in `signoff/pending`.
 
 ## 1 Block diagram
 
@@ -79,14 +80,17 @@ failed item on the pending list. A seed is one sample of the kit's mismatch.
 | fault_circuit_transistor caught by startup | | | caught | | met |
 
 The drawn delay array has its own configuration, signoff/delay_array.toml,
-with the results below (CI run of commit ded6c22).
+with the results below (CI run of commit 316833c). The balance row reads the
+extracted array without mismatch; the sigma of dT from mismatch that the
+stage bench prints beside it, 0.52 and 0.73 ns over two samples of 60 draws
+at tt, is on the schematic ring_stage with the extracted node wiring.
 
 | Check | Result | Status |
 |---|---|---|
 | drc, the kit's KLayout deck | no violation | met |
-| lvs, against the schematic less its wire estimates | 592 devices and 43 ports match | met |
-| pex, capacitance | 957.3 fF of wiring; area 6005.8 um2 with the taps' overhang | met |
-| balance, largest systematic dT (40 ps at most) | bench not built | pending |
+| lvs, against the schematic with the dummy rows | 640 devices and 43 ports match | met |
+| pex, capacitance | 1039.6 fF of wiring, 19.17 to 19.23 fF on every ring node; area 6466.6 um2 (48.00 x 134.72 um) | met |
+| balance, largest systematic dT (40 ps at most) | 48.4 ps at tt, 57.0 at ss_cold, 48.0 at ff_hot | pending |
 | fault_layout, a missing Via2 on select line b1 | caught by lvs | met |
 
 Figures in parentheses are printed but not judged. The puf bench also prints
@@ -157,7 +161,14 @@ The whole macro at the typical corner, from a new clone (4 mismatch seeds of 4
 challenges, each challenge its own ngspice run with the counter co-simulated in
 Icarus):
 
-    make netlist && signoff sim signoff/ocpuf.toml puf --corner tt
+    make netlist layout && signoff sim signoff/ocpuf.toml puf --corner tt
+
+The macro's configuration gives delay_array its drawn layout, so the benches
+that list it run on the netlist that signoff extracts from
+build/layout/delay_array.gds, which `make layout` writes. The delay array's own
+configuration also needs its LVS netlist:
+
+    make layout lvs-netlist && signoff run signoff/delay_array.toml
 
 The tests (measurement code, netlist converter, logic testbench on the RTL and
 the gates):
@@ -180,9 +191,9 @@ Crossing corners in doc/.
 | Path | Contents |
 |---|---|
 | spice/ | One block a file; delay_cell to ocpuf |
-| layout/ | The delay array (48.00 x 123.20 um), its ring-stage tile and the leaf tiles, and their shared kit set-up |
+| layout/ | The delay array (48.00 x 134.72 um) with its dummy rows, its ring-stage tile and the leaf tiles, and their shared kit set-up |
 | rtl/ | lap_counter.sv |
-| benches/ | startup deck; ring (also free_run), puf (also nominal and gates), stage and logic command benches; the ring circuit, the typical header and the ngspice run that they share |
+| benches/ | startup deck; ring (also free_run), puf (also nominal and gates), stage, logic and the delay array's balance command benches; the ring circuit, the typical header and the ngspice run that they share |
 | measure/ | Measurement code that turns waveforms into figures |
 | scripts/ | Synthesis script, gate-netlist to SPICE converter, figure generator, crossing runs |
 | crossings/ | Configuration of the crossing corners, outside CI |
