@@ -184,7 +184,12 @@ every stage, and reads tf - tr of every cell in the second lap. Edge B is
 placed (tf - tr) / 2 short of half a lap behind edge A, found from a first
 run, so that every cell rests as long before each edge as any other. The
 largest systematic dT over all challenges takes the highest or the lowest
-cell of every stage. It is 3.2 ps on the schematic and 71 ps on the extracted
-array at typical (commit b33669c), against 40 ps: 31 ps of odd-over-even
-tf - tr from the coupling left between n1 and n5, and a pattern over the
-cell positions, 10 ps from end to end in every stage.
+cell of every stage. Against 40 ps, it is 47.5 ps at tt, 56.9 at ss_cold
+and 48.7 at ff_hot on the extracted array (CI run of commit 1b235d4), and
+3.2 ps on the schematic with the earlier bias of seven mirror units (commit
+c36a5fa). With that bias the extracted array gave 71 ps at tt (commit
+b33669c): 31 ps of odd-over-even tf - tr from the coupling left between n1
+and n5, and a pattern over the cell positions, 10 ps from end to end in
+every stage. The sigma of dT from mismatch is 0.52 and 0.73 ns over two
+samples of 60 draws at tt (stage bench, CI run of commit 1b235d4), so the
+systematic part is under a tenth of it.

@@ -48,10 +48,14 @@ The following table lists the faults of the first review.
    * - R3
      - Runt laps at n0 corrupt LAPCLK and the count.
      - Serious
-     - Tap 0 is a replica delay cell loaded like a ring node (cap_cmim), the
-       counter is Gray-coded, and the bench counts edge B where it passes
-       stage 1 (falls of n1), which is the stage that tap 0 replicates. A fall
-       that stops between 0.35 and 0.65 of VDD may count either way.
+     - Every ring node drives one identical inverter, and LAPCLK follows
+       the falls of n1 from that inverter through three more and a clock
+       driver, whose gain leaves a runt on LAPCLK only from dying falls
+       within a band of 1 mV (OCPUF design failures, "Runt LAPCLK at a
+       collapse on the extracted array"). The counter is Gray-coded, and the
+       bench counts edge B where it passes stage 1 (falls of n1). A fall that
+       stops between 0.35 and 0.65 of VDD may count either way; a runt on
+       LAPCLK is an error of its cycle.
      - puf bench figures errors and lapclk_mismatch; unit tests of the
        dying-pulse band and of a dead LAPCLK. The Icarus case with
        narrowing LAPCLK pulses is not written yet (logic_bench, pending).
@@ -202,10 +206,14 @@ figures. The following table lists its faults.
      - The balance row of the drawn array takes the largest systematic dT
        over all challenges from the 64 extracted cells, at most 40 ps at
        every corner. Dummy cells close the array.
-     - Balance row of the delay array's configuration, listed in
-       signoff/pending until its bench is built. The array is drawn with
-       every ring node across exactly one stage, and the extracted nodes
-       carry 13.63 to 13.79 fF of wiring (commit 335930c).
+     - Balance row of the delay array's configuration, measured by the
+       balance bench on the extracted array with dummy rows at its ends:
+       47.5 ps at tt, 56.9 at ss_cold and 48.7 at ff_hot against 40 (CI run
+       of commit 1b235d4), against a sigma of dT from mismatch of 0.52 and
+       0.73 ns over two samples at tt (stage bench). Open, in
+       signoff/pending, after three layout attempts (OCPUF design failures,
+       "Systematic dT of the drawn array"). Every ring node carries 19.17 to
+       19.23 fF of wiring.
    * - R15
      - Replacing the standard cells by replica slices leaves about 8 CPU
        minutes a seed, and the 20 whole-macro seed runs alone take about

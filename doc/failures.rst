@@ -436,8 +436,8 @@ alone adds about four times its span. Both need a layout change of the cell
 row and the tree (a gap between facing rows, dummy cells that switch at the
 row's ends, and tree paths with the same neighbours), which is not drawn
 yet. With the bias's mirror at ten units (Ring period on the
-extracted array) the same layout gives 48.4 ps at tt, 57.0 at ss_cold and
-48.0 at ff_hot (CI run of commit 316833c). The row stays open.
+extracted array) the same layout gives 47.5 ps at tt, 56.9 at ss_cold and
+48.7 at ff_hot (CI run of commit 1b235d4). The row stays open.
 
 22 Ring period on the extracted array
 =====================================

@@ -52,35 +52,52 @@ The macro has the ports below.
 
 ## 3 Results
 
-The table gives the figures of the schematic with estimated wire loads; none
-is from a model or an extracted layout yet. Unless marked otherwise, every
-figure is from the CI run of commit 177e441 on a clean clone with an empty
-HOME (`.ci/run`, 2026-12-24), whose sign-off ended SIGNOFF OPEN with every
-failed item on the pending list. A seed is one sample of the kit's mismatch.
+Every figure below is from the CI run of commit 1b235d4 on a clean clone with
+an empty HOME (`.ci/run`, 2026-12-24), whose sign-off ended SIGNOFF OPEN with
+every failed item on the pending list. The delay array runs as the netlist
+extracted from its drawn layout (marked extracted); the other blocks, and the
+stage bench's ring_stage with the extracted node wiring of 19.2 fF on each
+node, are schematic. The column "schematic, 177e441" gives the figure at tt of
+the CI run of commit 177e441, on the schematic with estimated wire loads and
+seven units in the bias mirror, to show which rows moved. A seed is one
+sample of the kit's mismatch.
 
-| Row | Limit | tt (1.2 V, 27 C) | ss_cold (1.08 V, -40 C) | ff_hot (1.32 V, 125 C) | Status |
-|---|---|---|---|---|---|
-| function_tt: cycles in error | 0 | 0 in every seed | | | met |
-| function: cycles in error | 0 | 0 in every seed | 0 in every seed | 0 in every seed | met |
-| gates_function: cycles in error, counter as standard cells | 0 | 0, 0 | 0, 0 | 0, 0 | met |
-| flips, mean per seed of 4 challenges | 0.25 | 0 | 0 | 0 | met |
-| power (uW), puf bench | 80 | 30.8 to 32.3 | (20.1 to 21.6) | (53.6 to 57.0) | met |
-| power (uW), gates bench | | (26.1, 27.6) | (19.2, 19.3) | (45.3, 48.2) | printed |
-| period (ns), nominal supply, free run | | (14.30) | (21.40) | (10.15) | printed |
-| period (ns) at 1.08 / 1.32 V | 5 to 25 | 15.82 / 13.30 | 21.39 / 16.84 | 11.32 / 10.17 | met |
-| startup (us), EN step / 10 us supply ramp | 10 | 0.31 / 6.52 | 0.55 / 7.62 | 1.42 / 5.63 | met |
-| launch_skew (ns), project row, first lap of the free run | 0.1 | 0.211 | 0.190 | 0.191 | pending |
-| nominal_no_collapse, free run of 500 ns | 0 | 0 (38 laps) | 0 (25 laps) | 1 (after 35 laps) | pending |
-| nominal_halt: challenges halted without mismatch | 4 | 4, at 46.3 uW | | | met |
-| footer_share, own footer, 2 x 60 draws | 0.8 | 0.853, 0.845 | (0.649, 0.715) | (0.763, 0.813) | met |
-| footer_share_both, own and previous footer | 0.8 | 0.871, 0.865 | 0.879, 0.894 | 0.775, 0.810 | pending |
-| tg_share, beyond both footers | | (-0.004, -0.002) | (-0.001, -0.001) | (-0.002, -0.003) | printed |
-| sign changes against tt, 30 pairs a sample | | | (5, 2) | (2, 1) | printed |
-| logic_reset: unknown outputs in Icarus | 0 | 0 | | | met |
-| fault_circuit_transistor caught by startup | | | caught | | met |
+| Row | Limit | tt (1.2 V, 27 C) | ss_cold (1.08 V, -40 C) | ff_hot (1.32 V, 125 C) | schematic, 177e441, tt | Status |
+|---|---|---|---|---|---|---|
+| function_tt: cycles in error, extracted | 0 | 0 in every seed | | | 0 | met |
+| function: cycles in error, extracted | 0 | 0 in every seed | 0 in every seed | 0 in every seed | 0 | met |
+| gates_function: cycles in error, counter as standard cells, extracted | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met |
+| flips, mean per seed of 4 challenges, extracted | 0.25 | 0 | 0 | 0 | 0 | met |
+| power (uW), puf bench, extracted | 80 | 39.6 to 47.8 | (27.2 to 31.3) | (61.8 to 90.4) | 30.8 to 32.3 | met |
+| power (uW), gates bench, extracted | | (36.7, 48.6) | (26.4, 31.6) | (60.6, 116.7) | (26.1, 27.6) | printed |
+| period (ns), nominal supply, free run, extracted | | (14.56) | (22.46) | (10.49) | (14.30) | printed |
+| period (ns) at 1.08 / 1.32 V, extracted | 5 to 25 | 16.52 / 13.35 | 22.46 / 16.85 | 12.41 / 10.75 | 15.82 / 13.30 | met |
+| startup (us), EN step / 10 us supply ramp, extracted | 10 | 0.52 / 6.89 | 0.49 / 7.84 | 1.86 / 5.75 | 0.31 / 6.52 | met |
+| launch_skew (ns), project row, first lap of the free run, extracted | 0.1 | 0.362 | 0.019 | 0.275 | 0.211 | pending |
+| nominal_no_collapse, free run of 500 ns, extracted | 0 | 0 (37 laps) | 0 (24 laps) | 0 (46 laps) | 0 (38 laps) | met |
+| nominal_halt: challenges halted without mismatch, extracted | 4 | 4, at 55.8 uW | | | 4, at 46.3 uW | met |
+| footer_share, own footer, 2 x 60 draws, schematic stage | 0.8 | 0.802, 0.823 | (0.589, 0.695) | (0.776, 0.814) | 0.853, 0.845 | met |
+| footer_share_both, own and previous footer, schematic stage | 0.8 | 0.835, 0.860 | 0.800, 0.868 | 0.774, 0.814 | 0.871, 0.865 | pending |
+| tg_share, beyond both footers, schematic stage | | (-0.003, -0.003) | (-0.002, 0.000) | (0.002, -0.004) | (-0.004, -0.002) | printed |
+| dt_sigma (ns), sigma of dT from mismatch, schematic stage | | (0.52, 0.73) | (0.99, 1.28) | (0.28, 0.46) | | printed |
+| sign changes against tt, 30 pairs a sample, schematic stage | | | (5, 1) | (1, 3) | | printed |
+| logic_reset: unknown outputs in Icarus | 0 | 0 | | | 0 | met |
+| fault_circuit_transistor caught by startup | | | caught | | caught | met |
+
+Against the schematic run, the rows that moved are those of the ring's speed
+and current: the ring nodes carry 19.2 fF of drawn wiring where 4 fF had been
+estimated, which put the period at ss_cold and 1.08 V at 27.6 ns, over its
+row, until the bias mirror went from seven units to ten (OCPUF design
+failures, "Ring period on the extracted array"). The power at tt rose by
+about 40% with it, the launch skew at tt from 0.211 to 0.362 ns (and fell at
+ss_cold to 0.019 ns), the footer's own share at tt fell from 0.85 to 0.80,
+and the ring without mismatch now runs through at ff_hot. The first
+extracted run also showed a runt on LAPCLK in one collapse at tt, since fixed
+in tap_buffer (OCPUF design failures, "Runt LAPCLK at a collapse on the
+extracted array").
 
 The drawn delay array has its own configuration, signoff/delay_array.toml,
-with the results below (CI run of commit 316833c). The balance row reads the
+with the results below (CI run of commit 1b235d4). The balance row reads the
 extracted array without mismatch; the sigma of dT from mismatch that the
 stage bench prints beside it, 0.52 and 0.73 ns over two samples of 60 draws
 at tt, is on the schematic ring_stage with the extracted node wiring.
@@ -90,7 +107,7 @@ at tt, is on the schematic ring_stage with the extracted node wiring.
 | drc, the kit's KLayout deck | no violation | met |
 | lvs, against the schematic with the dummy rows | 640 devices and 43 ports match | met |
 | pex, capacitance | 1039.6 fF of wiring, 19.17 to 19.23 fF on every ring node; area 6466.6 um2 (48.00 x 134.72 um) | met |
-| balance, largest systematic dT (40 ps at most) | 48.4 ps at tt, 57.0 at ss_cold, 48.0 at ff_hot | pending |
+| balance, largest systematic dT (40 ps at most) | 47.5 ps at tt, 56.9 at ss_cold, 48.7 at ff_hot | pending |
 | fault_layout, a missing Via2 on select line b1 | caught by lvs | met |
 
 Figures in parentheses are printed but not judged. The puf bench also prints
@@ -100,7 +117,8 @@ corner and in its golden run for every seed. The power of the puf bench
 leaves out the counter's internal switching, which runs in Icarus; the gates
 bench, with the counter as transistors, includes it. The crossing corners of
 the specification's ranges are in Crossing corners (`make crossings`, commit
-dc5bc46 with uncommitted changes): startup and the gates bench met their rows
+dc5bc46 with uncommitted changes, on the schematic with wire estimates, not
+yet rerun on the extracted array): startup and the gates bench met their rows
 at all four; the launch skew, the free run at ff with wcs passives at 1.32 V
 and the share of both footers at the two ff crossings missed theirs, as at
 the sign-off corners, and stand in `signoff/pending`. The model rows (bit
@@ -110,19 +128,19 @@ around the model and the flow's rows are not built yet and stand in
 
 ## 4 CPU time
 
-The last CI run, of commit ded6c22 on 8 cores, printed the following lines.
+The last CI run, of commit 1b235d4 on 8 cores, printed the following lines.
 
-    ci_minutes = 34
-    ci_cpu_minutes = 234
+    ci_minutes = 55
+    ci_cpu_minutes = 345
 
 That is over the aim of 150 CPU minutes and over the ceiling of 200; the item
-stands in `signoff/pending`. Most of it is the machine's speed: one and the
-same puf deck (seed 1, challenge a5c3e1 at tt, 2234 time points and 9367
-Newton iterations in every run) took 39.8 s of analysis in the CI run of
-commit bd2990e, 63.4 s alone on the idle machine, 67.2 s in the CI run of
-commit 177e441 (247 CPU minutes) and 58.2 s in that of commit ded6c22. The CI
-runs of commits eb2ab0c and bd2990e, with more work than the later ones,
-printed 180 and 203. The delay array's own configuration adds under a minute.
+stands in `signoff/pending`. The extracted array adds 2958 wiring capacitors
+to every whole-macro run, and the slower ring of the drawn nodes runs more
+time points: one puf seed of four challenges took 516 to 698 CPU s at tt and
+673 to 928 s at ss_cold with its golden rerun, against 413 to 435 and 919 to
+995 s in the CI run of commit 177e441, and the gates bench's second seed at
+ss_cold 1131 s. The delay array's own configuration took 260 s of
+simulation. The earlier runs follow.
 
 Sign-off time by bench in the CI run of commit 177e441, from the benches' own
 CPU figures: puf 149 minutes (80 runs, none stopped), gates 20, nominal 14;
