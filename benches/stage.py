@@ -24,7 +24,7 @@ LEVELS  = ["spice/tap_buffer.sp"]
 
 # Wiring of a ring node in the drawn array, which the schematic ring_stage
 # lacks: 19.2 fF on every node n0 to n7 in the extraction of delay_array
-# (datasheet, Layout of the delay array). The tree's inner wiring, 3.4 to
+# (datasheet, section Layout). The tree's inner wiring, 3.4 to
 # 4.1 fF a node there, is left out.
 NODE_WIRE = 19.2e-15
 

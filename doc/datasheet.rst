@@ -49,7 +49,7 @@ are given beside each device in spice/.
      - Contents
    * - delay_cell
      - Inverter (PMOS 0.7/0.13 um, NMOS 0.5/0.13 um) above an NMOS footer
-       of 2.4/0.2 um in two fingers (about 17 uA from the bias at 27 C)
+       of 2.4/0.2 um in two fingers, fed by the bias's ten-unit mirror
    * - tg_mux8
      - Three levels of transmission gates (0.5/0.13 um each device), 14 in
        all, every path three gates
