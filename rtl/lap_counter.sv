@@ -58,15 +58,20 @@ module lap_counter (
   // Capture on smp
   // --------------------------------------------------------------------------
 
+  // halt is captured as the count > thresh decision, so that a THRESH set
+  // for the next cycle does not reject the response already held.
   logic [8:0] held_gray;
+  logic       held_halt;
   logic       valid;
 
   always_ff @(posedge smp or negedge en)
     if (!en) begin
       held_gray <= '0;
+      held_halt <= 1'b0;
       valid     <= 1'b0;
     end else begin
       held_gray <= lap_gray;
+      held_halt <= halt;
       valid     <= 1'b1;
     end
 
@@ -78,7 +83,7 @@ module lap_counter (
 
   assign collapsed = &(taps ^ {taps[0], taps[7:1]});
   assign count     = gray_to_binary(held_gray);
-  assign overflow  = ~valid | (count > thresh) | ~collapsed;
+  assign overflow  = ~valid | held_halt | ~collapsed;
   assign resp      = valid & taps[0];
 
 endmodule

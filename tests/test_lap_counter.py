@@ -197,7 +197,8 @@ def test_capture_reads_counter_flip_flops(built):
             flops.append(pins)
     counter_outputs = {pins["Q"] for pins in flops if pins["CLK"] == "lapclk"}
     captured = [pins["D"] for pins in flops if pins["CLK"] == "smp" and pins["D"] != "vddd"]
-    assert len(captured) == 9
+    assert len(captured) == 10
+    assert "halt" in captured
     assert set(captured) <= counter_outputs
 
 
