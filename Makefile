@@ -22,6 +22,8 @@ SPICEINIT   := $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit
 
 RTL         := rtl/lap_counter.sv
 TESTBENCH   := tests/logic/lap_counter_tb.sv
+MODEL_TB    := tests/logic/lap_counter_model_tb.sv
+MODEL_RTL   := rtl/ocpuf_model.sv
 CHECK_DECK  := tests/logic/lap_counter_check.sp
 GATES       := $(BUILD)/lap_counter.v
 NETLIST     := $(BUILD)/lap_counter.sp
@@ -78,7 +80,8 @@ logic-check: $(NETLIST)
 # ----------------------------------------------------------------------------
 
 # Icarus prints "sorry" notes on the specify blocks of the kit models, so the
-# gate-level compile log is shown only when the compile fails.
+# gate-level compile log is shown only when the compile fails. The model
+# testbench reads its parameter files from the project's root.
 logic-test: $(GATES)
 	mkdir -p $(SIM_RUN)
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -o $(SIM_RUN)/rtl.vvp $(TESTBENCH) $(RTL)
@@ -91,6 +94,16 @@ logic-test: $(GATES)
 	$(VVP) -n $(SIM_RUN)/gate.vvp > $(SIM_RUN)/gate.log; cat $(SIM_RUN)/gate.log
 	@grep -qx 'failures = 0' $(SIM_RUN)/gate.log && grep -qx 'unknown_outputs = 0' $(SIM_RUN)/gate.log \
 	  || { echo "logic-test: gate-level testbench failed"; exit 1; }
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -o $(SIM_RUN)/model_rtl.vvp $(MODEL_TB) $(RTL) $(MODEL_RTL)
+	$(VVP) -n $(SIM_RUN)/model_rtl.vvp > $(SIM_RUN)/model_rtl.log; tail -n 4 $(SIM_RUN)/model_rtl.log
+	@grep -qx 'failures = 0' $(SIM_RUN)/model_rtl.log \
+	  || { grep '^FAIL' $(SIM_RUN)/model_rtl.log; echo "logic-test: RTL model testbench failed"; exit 1; }
+	$(IVERILOG) -g2012 -Wno-timescale -DGATE_LEVEL -o $(SIM_RUN)/model_gate.vvp \
+	  $(MODEL_TB) $(GATES) $(CELL_MODELS) $(MODEL_RTL) > $(SIM_RUN)/model_gate_compile.log 2>&1 \
+	  || { cat $(SIM_RUN)/model_gate_compile.log; exit 1; }
+	$(VVP) -n $(SIM_RUN)/model_gate.vvp > $(SIM_RUN)/model_gate.log; tail -n 4 $(SIM_RUN)/model_gate.log
+	@grep -qx 'failures = 0' $(SIM_RUN)/model_gate.log \
+	  || { grep '^FAIL' $(SIM_RUN)/model_gate.log; echo "logic-test: gate-level model testbench failed"; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Layout
