@@ -20,8 +20,7 @@ module lap_counter_model_tb;
   localparam real LAP_NS    = 5.0;
   localparam real LONG_NS   = 3000.0;
 
-  // phase_gen guarantees only 0.5 ns from SMP to the clear, so the bench
-  // uses exactly that.
+  // The clear follows SMP by the least gap that phase_gen guarantees
   localparam real CLEAR_NS = 0.5;
 
   // A LAPCLK edge this close to SMP may be captured as the old or the new
