@@ -2,41 +2,246 @@
 OCPUF datasheet
 ==================
 
-1 Operation
+1 Description
+=============
+
+OCPUF is a strong physically unclonable function macro for SG13G2
+microcontrollers. It answers a 24-bit challenge with one response bit and one
+accept flag per 1 MHz clock. Two edges are launched into an eight-stage ring
+of current-starved delay cells, and the pulse between them narrows or widens
+by the footer mismatch of the eight cells that the challenge selects, until it
+dies and the ring collapses into one of its two resting states. A 9-bit Gray
+lap counter compares the laps before the collapse with a threshold given on
+pins, so that a challenge whose two edges are too close to call is rejected
+instead of trimmed. A CTAT gate bias compensates the footer current to first
+order, and no trim is applied at any corner.
+
+The analog blocks are hand-written SPICE subcircuits on the kit's sg13_lv
+devices, the delay array is drawn and extracted, and the lap counter is
+SystemVerilog synthesised to the kit's standard cells. A real-number
+SystemVerilog model, fitted at each corner from perturbation runs of a stage
+cut from the extracted array, gives the error rate, discard, uniqueness and
+uniformity over many dies and challenges.
+
+The key parameters are given below over the five sign-off corners (section
+6.1). Each figure names its source: extracted means the whole macro in
+ngspice with the delay array as its extracted netlist, and model means the
+real-number model in Verilator. All come from the CI run of commit 8ec7bf1
+unless named otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Supply, VDDA and VDDD
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+     -
+   * - Temperature
+     - -40
+     - 27
+     - 125
+     - C
+     -
+   * - Clock, 50% duty
+     -
+     - 1
+     -
+     - MHz
+     -
+   * - Challenge, response
+     -
+     - 24, 1
+     -
+     - bit
+     -
+   * - Free-running lap period
+     - 10.75
+     - 14.56
+     - 22.46
+     - ns
+     - extracted, ring and free_run benches
+   * - Average power at 1 MHz (4 seeds, 4 challenges each)
+     - 27.3
+     - 39.9 to 48.1
+     - 92.4
+     - uW
+     - extracted, puf bench at ss_cold, tt and ff_hot
+   * - Bias start-up, EN step or 10 us supply ramp
+     - 0.49
+     - 0.52
+     - 8.09
+     - us
+     - extracted ring, startup bench
+   * - Bit error rate of accepted responses, threshold 16
+     - 1.0e-6
+     - 1.0e-6
+     - 1.0e-1
+     -
+     - model
+   * - Discarded challenges, threshold 16
+     - 12.1
+     - 12.1
+     - 32.9
+     - %
+     - model
+   * - Inter-die Hamming distance
+     -
+     - 0.500
+     -
+     -
+     - model, tt
+   * - Fraction of ones
+     -
+     - 0.509 to 0.545
+     -
+     -
+     - model, tt
+   * - Delay array area (48.00 by 134.72 um)
+     -
+     - 6467
+     -
+     - um2
+     - layout
+
+The error rate meets the specification's limit of 1e-4 only at tt. The
+open items are listed in section 9.
+
+2 Ports
+=======
+
+The macro has the ports below. Analog and logic supplies are separate pins at
+the same voltage, so that the counter's switching current stays off the
+ring's ground.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - VDDA, VSSA
+     - supply
+     - Ring, bias, injector, taps, sampler and phase generator
+   * - VDDD, VSSD
+     - supply
+     - Lap counter, at the same voltage as VDDA
+   * - EN
+     - input
+     - High enables the bias. Low turns it off, holds the ring in reset,
+       clears the logic and sets OVERFLOW
+   * - CLK
+     - input
+     - 1 MHz, 50% duty. High resets, low evaluates
+   * - CHAL[23:0]
+     - input
+     - Challenge. Bits 3k+2 to 3k select the cell of stage k
+   * - THRESH[8:0]
+     - input
+     - Largest accepted lap count, 16 in every row of this datasheet. Held
+       from CLK falling until CLK rises
+   * - RESP
+     - output
+     - Response, the level of ring node n0 at CLK rising
+   * - OVERFLOW
+     - output
+     - High rejects RESP. Same timing as RESP
+   * - COUNT[8:0]
+     - output
+     - Laps of edge B before the collapse or the halt, saturating at 511.
+       Same timing as RESP
+
+3 Operation
 ===========
 
 While CLK is high the eight ring nodes are held at n0..n7 = 1,0,1,0,0,1,0,1,
 which places two defects, at n0 and n4. Every delay cell is cut from its
 select tree at the leaf level while EV is low, so each tree follows its held
 node. When CLK falls the defect at n0 is released, and the defect at n4 about
-(tf - tr)/2 later. The two edges then travel round the ring through the eight
-cells that the challenge selects. Edge A falls at the even nodes and edge B at
-the odd nodes, so both cross the same eight cells, and the difference of their
-lap times is set by the footer mismatch of the selected cells. The pulse that
-narrows dies, and the ring rests in one of its two alternating states. The
-level of n0 is the response.
+(tf - tr)/2 later through a replica starved cell, so that the two edges start
+half a lap apart at every corner. Edge A falls at the even nodes and edge B
+at the odd nodes, so both cross the same eight cells. Because the ring is
+even, each cell passes one rising and one falling edge a lap and the
+systematic rise-fall asymmetry cancels around the ring. The difference of
+the two lap times is set by the footer mismatch of the selected cells. The
+pulse that narrows dies, and the ring rests in one of its two alternating
+states. The level of n0 is the response.
 
 LAPCLK, taken from the first tap inverter of n1, counts the laps of edge B
-on a 9-bit Gray counter. When CLK rises, SMP
-latches the eight taps and the count, and the counter clear follows one
-starved fall later. OVERFLOW is raised when the count exceeds THRESH or when two
-adjacent latched taps are equal. Once the count exceeds THRESH, HALT puts the
-ring back into reset for the rest of the cycle.
+on the 9-bit Gray counter. When CLK rises, SMP latches the eight taps and the
+count with HALT, and the counter clear follows one starved fall later.
+OVERFLOW is raised when the captured count exceeds THRESH or when two
+adjacent latched taps are equal, which means that the ring had not
+collapsed. Because the decision is captured at SMP, THRESH can be changed
+for the next cycle without disturbing the response that is held. Once the count exceeds
+THRESH, HALT puts the ring back into reset for the rest of the cycle, because
+that response is already rejected, so a cycle at THRESH = 16 runs at most 17
+laps. A challenge is accepted when OVERFLOW is low. At enrollment (tt, 1.2 V,
+27 C) the accepted challenges and their responses are stored, and a challenge
+is used in the field only when it is accepted again.
 
 Figure 1 shows the first laps of a free-running ring without mismatch at
-typical (ring bench at tt and 1.2 V, CI run of commit eb2ab0c, drawn by
-scripts/plot_figures.py).
+typical (ring bench at tt and 1.2 V, CI run of commit eb2ab0c).
 
 .. image:: figures/ring_first_laps.png
 
-Figure 2 shows one evaluation of the whole macro at typical, with n0, n1,
-LAPCLK and HALT (puf bench at tt, seed 3, challenge 6e2ab5, same run). This
-challenge has not collapsed after 16 laps, so HALT ends its evaluation after
-17.
+Figure 2 shows one evaluation of the whole macro that collapses.
 
 .. image:: figures/puf_cycle.png
 
-2 Blocks
+4 Timing
+========
+
+Each 1000 ns cycle has 500 ns of reset and 500 ns of evaluation. The timing
+of the ports is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Interval
+     - Min
+     - Max
+     - Unit
+     - Note
+   * - CHAL and THRESH stable before CLK falls
+     - 50
+     -
+     - ns
+     - and until CLK rises
+   * - Bias settling after EN rises, or after a 10 us supply ramp
+     -
+     - 10
+     - us
+     - 8.09 us at most over the five corners
+   * - SMP to the counter clear at CLK rising
+     - 0.5
+     -
+     - ns
+     - 0.59 to 1.66 ns in the puf bench
+   * - RESP, OVERFLOW and COUNT valid after CLK rises
+     -
+     - 20
+     - ns
+     - held until the next CLK rising
+   * - LAPCLK period seen by the counter
+     - 5
+     -
+     - ns
+     - the period row's lower limit, used as the counter's clock constraint
+   * - Narrowest LAPCLK pulse in the puf bench
+     - 1.24
+     -
+     - ns
+     - tt; 2.02 at ff_hot, 4.91 at ss_cold
+
+5 Blocks
 ========
 
 The blocks and their main devices are listed below. Sizes and their reasons
@@ -64,8 +269,7 @@ are given beside each device in spice/.
    * - tap_buffer
      - One identical inverter on every node, a second inverter to each
        sampled tap, and three inverters and a clock driver from the first
-       inverter of n1 to LAPCLK; in a sweep at tt, only dying falls of n1
-       whose lowest point lies within a band of 1 mV leave a runt on LAPCLK
+       inverter of n1 to LAPCLK
    * - collapse_sampler
      - Eight static master-slave flip-flops clocked by SMP
    * - phase_gen
@@ -76,56 +280,298 @@ are given beside each device in spice/.
        source resistors, start-up, a ten-unit output mirror and a diode
        replica of the footer with 1.9 pF of cap_cmim on VBN
    * - lap_counter
-     - 9-bit Gray counter and HALT on LAPCLK, capture on SMP, collapse test;
-       143 standard cells
+     - 9-bit Gray counter and HALT on LAPCLK, capture of the count and HALT
+       on SMP, collapse test; 124 standard cells after synthesis
 
-3 Timing
-========
+6 Results
+=========
 
-Each 1000 ns cycle has 500 ns of reset and 500 ns of evaluation. The figures
-below are from the runs named in the README.
+6.1 Corners
+-----------
+
+The sign-off corners are given below. The passive crossings are the corners
+where the correlation of a stage's delays between tt and the corner is
+lowest.
 
 .. list-table::
    :header-rows: 1
 
-   * - Interval
-     - Value
-   * - Challenge setup before CLK falls
-     - 50 ns
-   * - Bias settling after EN rises, or after a 10 us supply ramp
-     - See the startup row
-   * - SMP to RST at CLK rising
-     - At least 0.5 ns (printed as smp_to_rst_ns by the puf bench)
-   * - RESP, OVERFLOW and COUNT valid after CLK rises
-     - 20 ns
+   * - Corner
+     - Process
+     - Passives
+     - Temperature (C)
+     - Supply (V)
+   * - tt
+     - tt
+     - typical
+     - 27
+     - 1.2
+   * - ss_cold
+     - ss
+     - wcs
+     - -40
+     - 1.08
+   * - ff_hot
+     - ff
+     - bcs
+     - 125
+     - 1.32
+   * - ss_cold_bcs
+     - ss
+     - bcs
+     - -40
+     - 1.08
+   * - ff_hot_wcs
+     - ff
+     - wcs
+     - 125
+     - 1.32
 
-4 Verification
+6.2 Transistor and model rows
+-----------------------------
+
+The results at all five corners are given below, from the CI run of commit
+8ec7bf1 (`.ci/run` on a clean clone, 2026-12-25). Extracted figures are from
+the whole macro in ngspice with the delay array as the netlist extracted
+from its layout and every other block schematic. A seed is one sample of the
+kit's mismatch libraries. Where two or four values are given they are the
+samples in order. Figures in parentheses are printed but not judged at that
+corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_cold_bcs
+     - ff_hot_wcs
+     - Source
+   * - function: cycles in error, 4 seeds (0)
+     - 0
+     - 0
+     - 0
+     -
+     -
+     - extracted
+   * - gates_function: cycles in error, counter as transistors, 2 seeds (0)
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     -
+     -
+     - extracted
+   * - flips: mean per seed of 4 challenges (0.25)
+     - 0
+     - 0
+     - 0
+     -
+     -
+     - extracted
+   * - accepted challenges of 4, by seed
+     - 4, 4, 3, 3
+     - 3, 4, 3, 3
+     - 4, 3, 2, 3
+     -
+     -
+     - extracted
+   * - period (ns) at 1.08 / 1.32 V (5 to 25)
+     - 16.52 / 13.35
+     - 22.46 / 16.85
+     - 12.41 / 10.75
+     - 19.03 / 13.70
+     - 15.09 / 13.04
+     - extracted
+   * - power (uW) at 1 MHz (80 at tt)
+     - 40.5, 39.9, 48.1, 43.8
+     - (28.9, 27.3, 31.4, 31.1)
+     - (64.9, 72.0, 92.4, 75.4)
+     -
+     -
+     - extracted
+   * - startup (us), EN step / supply ramp (10)
+     - 0.52 / 6.89
+     - 0.49 / 7.84
+     - 1.86 / 5.75
+     - 0.63 / 8.09
+     - 1.96 / 5.56
+     - extracted
+   * - nominal_no_collapse: ring without mismatch collapsed in 500 ns (0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 1
+     - extracted
+   * - launch_skew (ns), project row (0.1)
+     - 0.362
+     - 0.019
+     - 0.275
+     - 0.107
+     - 0.181
+     - extracted
+   * - ber, one-sided 95% bound (1e-4)
+     - 1.0e-6, 1.0e-6
+     - 3.1e-3, 7.0e-3
+     - 6.6e-2, 7.3e-2
+     - 2.5e-3, 4.2e-3
+     - 9.8e-2, 1.0e-1
+     - model
+   * - discard (%) (45)
+     - 12.1, 12.1
+     - 22.1, 22.8
+     - 18.2, 18.2
+     - 32.6, 32.9
+     - 14.3, 14.3
+     - model
+   * - uniqueness, inter-die Hamming distance (0.45 to 0.55)
+     - 0.5000, 0.5001
+     -
+     -
+     -
+     -
+     - model
+   * - uniformity, fraction of ones (0.45 to 0.55)
+     - 0.509, 0.545
+     -
+     -
+     -
+     -
+     - model
+   * - agreement: largest count error (%), model against transistors (25)
+     - 26.67, 14.29, 21.43, 33.33
+     -
+     -
+     -
+     -
+     - model and extracted
+   * - count_bias: mean signed count error (%), project row (-10 to 10)
+     - -12.26
+     -
+     -
+     -
+     -
+     - model and extracted
+   * - footer_share_both, 2 x 60 stage draws (0.8)
+     - 0.835, 0.860
+     - 0.800, 0.868
+     - 0.774, 0.814
+     -
+     -
+     - schematic stage with extracted node wiring
+
+The ring without mismatch still runs 500 ns after release at every corner
+but ff_hot_wcs, where it collapses after 28 laps. The model's error rate
+meets its limit only at tt (section 6.4), and the model undercounts the
+transistors' laps at tt by one or two. Both stand in the pending list
+(section 9).
+
+The lap period against temperature and supply is shown in figure 3.
+
+.. image:: figures/period.png
+
+6.3 Logic
+---------
+
+LOGIC_RESULTS
+
+6.4 Model
+---------
+
+The model rows come from the model bench, which fits the real-number model at
+its corner and at tt and then runs the records in Verilator: 3e6 accepted
+pairs of die and challenge a figure, 1024 challenges a die, threshold 16,
+and uniqueness and uniformity over 20 dies at tt. A pair is counted once,
+evaluated at enrollment and at the corner with fresh jitter, and the error
+rate is the exact binomial upper 95% bound, widened by the spread between
+dies.
+
+Figure 4 shows the collapse counts of the model at tt over the counts of the
+transistors in the puf bench.
+
+.. image:: figures/count_histogram.png
+
+Figure 5 shows the error rate and the discard against the threshold at the
+worst corner.
+
+.. image:: figures/threshold_sweep.png
+
+Figure 6 shows each mismatch term's share of the variance of a stage's
+tf - tr at the five corners. The footer's threshold carries 0.54 to 0.78 of
+it, the switch's 0.02 to 0.19, the PMOS's 0.02 to 0.06 and the previous
+footer's up to 0.19. The residual, 0.02 to 0.15, is what the sensitivities
+do not explain, and it is drawn independently at tt and at the corner, so
+the model's error rates at the ff corners are a worst case.
+
+.. image:: figures/term_table.png
+
+7 Verification
 ==============
 
-The transistor rows run the whole macro from its pins in ngspice, with the
-kit's mismatch libraries and one seed a sample. Each challenge is its own run:
-EN rises at 10 ns, CLK falls at 1.5 us and rises at 2 us, and the outputs are
-read 250 ns later. The run starts from zero volts (uic) because the operating
-point of the whole macro can stall at ss_cold. The references come from the
-ring's waveform: the node levels at CLK rising against VDD/2, and the falls of
-n1, which LAPCLK follows through the taps. A fall of n1 that
-stops between 0.35 and 0.65 of VDD may count either way. At a corner other
-than tt the same seed is run at tt for the golden responses.
+The benches that give the figures are listed below. Every whole-macro bench
+runs the macro from its pins in ngspice with the kit's mismatch libraries and
+a fixed seed a sample.
 
-In the puf and nominal benches the lap counter runs as a d_cosim of its
-synthesised gate netlist in Icarus. LAPCLK and the other counter inputs are
-loaded by kit transistors with the gate area of the counter's cells on each
-net, and HALT returns through a transistor-level sg13g2_buf_1. Every LAPCLK
-pulse in the evaluation that is narrower than the Liberty minimum pulse width
-of the counter's flip-flop clock at the corner, or that turns between 0.2 and
-0.8 of VDD, counts as an error of its cycle, and so does an output read between
-0.2 and 0.8 of VDDD. The gates bench runs one challenge from each of two fixed
-seeds that collapse at ss_cold with the counter as the kit's standard cells at
-transistor level, at every corner. Note that the power figure of the puf bench
-leaves out the counter's internal switching, about 2 uW on a halted cycle at
-typical, which the gates bench includes.
+.. list-table::
+   :header-rows: 1
 
-5 Layout
+   * - Bench
+     - Runs
+     - Figures
+   * - puf
+     - One transient a seed: a cycle at THRESH = 0 that must halt, then four
+       challenges in consecutive 1 us cycles at THRESH = 16, the counter
+       co-simulated in Icarus from its gate netlist. Away from tt the same
+       seed runs at tt for the golden responses of the accepted challenges.
+       At tt the model is fitted in the bench's own folder and predicts each
+       accepted challenge's count from the die's own draws
+     - flips, errors, power_uw, count_error_pct, count_bias_pct
+   * - gates
+     - One challenge from each of two seeds that collapse at ss_cold, with
+       the counter as the kit's standard cells at transistor level
+     - errors, power_uw
+   * - nominal
+     - Four challenges without mismatch, which must halt at THRESH + 1 laps
+     - halted, power_uw
+   * - ring, free_run
+     - The ring without mismatch, released once and left to run
+     - period_ns, launch_skew_ns, collapsed
+   * - startup
+     - The bias from an EN step and from a 10 us supply ramp
+     - settle_us
+   * - stage
+     - 60 Monte Carlo draws of a stage in chains, tf and tr against each
+       device's printed draw
+     - footer_share, footer_share_both, dt_sigma_ns
+   * - model
+     - The model's fit at the corner and at tt, and its records
+     - ber, discard_pct, inter_hd, ones
+   * - logic
+     - Icarus testbenches of the lap counter, RTL and gate netlist
+     - failures, unknown_outputs
+   * - flow
+     - The kit's stock OpenROAD flow on the lap counter
+     - setup_slack_ns, hold_slack_ns, route_violations
+
+The references of the function rows come from the waveform, not from the
+macro's own outputs: RESP against v(n0) at SMP, the collapse against v(n0)
+to v(n7) at SMP, and COUNT against the falls of n1, which LAPCLK follows
+through the taps. A fall of n1 that stops between 0.35 and 0.65 of VDD may
+count either way. Every LAPCLK pulse at the counter that is narrower than the
+Liberty minimum pulse width of the counter's flip-flop clock at the corner,
+or that turns between 0.2 and 0.8 of VDD, counts as an error of its cycle,
+and so does an output read between 0.2 and 0.8 of VDDD. Note that the power
+of the puf bench leaves out the counter's internal switching, about 2 uW on a
+halted cycle at typical, which the gates bench includes.
+
+Four planted faults, each a patch applied to a copy of the project, show that
+the rows catch a designer's slip. The start-up source moved onto the bias
+node is caught by the startup row, phase_gen's late-release capacitor drawn
+with both sides doubled by the uniformity row, a missing Via2 on a select
+line by the array's LVS, and FAULT_LOGIC.
+
+8 Layout
 ========
 
 The delay array is drawn on the kit's PCells by layout/delay_array.py
@@ -135,8 +581,7 @@ tree's upper VSSA rail, and the select driver to the right, with the eight
 select lines routed alike in the gap between them. Eight copies of the tile
 are stacked in the order 0, 7, 1, 6, 2, 5, 3, 4 from the top, and stages 4 to
 7 are mirrored. Every ring node, the return of n7 included, then runs across
-exactly one stage on a Metal5 track, the falling half of the order on one
-track and the rising half on another. A row of eight dummy delay cells, with
+exactly one stage on a Metal5 track. A row of eight dummy delay cells, with
 every terminal on its rail, closes each end of the column. The array measures
 48.00 by 134.72 um (6467 um2).
 
@@ -147,49 +592,45 @@ via stacks, a VSSA line on Metal2 and one on Metal3 on the edge between the
 trees' out wires, and a VDDA line on Metal2 and one on Metal3 over the rail
 between the facing cell rows.
 
-Figure 3 shows the array (scripts/plot_layout.py, commit b33669c).
+Figure 7 shows the array (scripts/plot_layout.py, commit b33669c).
 
 .. image:: figures/delay_array.png
 
-The wiring capacitance of each ring node, extracted by signoff from the array
-of commit b33669c, is given below. Between facing nodes 0.15 fF is left
-(n0 and n6, n1 and n5, n2 and n4) and 0.06 fF across the trees' edge.
+The array's own configuration passes the kit's DRC, LVS (640 devices and 43
+ports) and capacitance extraction, which gives 19.17 to 19.23 fF of wiring on
+every ring node. Its balance row, the largest systematic dT over all
+challenges of the extracted array without mismatch, is 47.5 ps at tt, 56.9
+at ss_cold and 48.7 at ff_hot against 40 ps (CI run of commit 1b235d4). The
+sigma of dT from mismatch is 0.52 and 0.73 ns over two samples of 60 draws at
+tt, so the systematic part is under a tenth of it.
+
+9 Open items
+============
+
+The items below miss their limits and stand in the project's pending list
+with their best figures and attempts.
 
 .. list-table::
    :header-rows: 1
 
-   * - Node
-     - n0
-     - n1
-     - n2
-     - n3
-     - n4
-     - n5
-     - n6
-     - n7
-   * - Wiring (fF)
-     - 19.23
-     - 19.23
-     - 19.23
-     - 19.17
-     - 19.23
-     - 19.23
-     - 19.23
-     - 19.20
-
-The array has its own sign-off configuration (signoff/delay_array.toml) with
-DRC, LVS, extraction and the balance row. The balance bench runs the
-extracted array without mismatch eight times, each with one cell position in
-every stage, and reads tf - tr of every cell in the second lap. Edge B is
-placed (tf - tr) / 2 short of half a lap behind edge A, found from a first
-run, so that every cell rests as long before each edge as any other. The
-largest systematic dT over all challenges takes the highest or the lowest
-cell of every stage. Against 40 ps, it is 47.5 ps at tt, 56.9 at ss_cold
-and 48.7 at ff_hot on the extracted array (CI run of commit 1b235d4), and
-3.2 ps on the schematic with the earlier bias of seven mirror units (commit
-c36a5fa). With that bias the extracted array gave 71 ps at tt (commit
-b33669c): 31 ps of odd-over-even tf - tr from the coupling left between n1
-and n5, and a pattern over the cell positions, 10 ps from end to end in
-every stage. The sigma of dT from mismatch is 0.52 and 0.73 ns over two
-samples of 60 draws at tt (stage bench, CI run of commit 1b235d4), so the
-systematic part is under a tenth of it.
+   * - Item
+     - Figure
+     - Limit
+   * - ber, model, every corner but tt
+     - 2.5e-3 to 1.0e-1
+     - 1e-4
+   * - agreement and count_bias at tt
+     - 33.33% and -12.26%
+     - 25% and 10%
+   * - launch_skew, extracted
+     - 0.362 ns at tt
+     - 0.1 ns
+   * - footer_share_both at ff_hot
+     - 0.774
+     - 0.8
+   * - nominal_no_collapse at ff_hot_wcs
+     - collapses after 28 laps
+     - runs 500 ns
+   * - balance of the drawn array
+     - 56.9 ps at ss_cold
+     - 40 ps

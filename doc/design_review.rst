@@ -61,7 +61,8 @@ The following table lists the faults of the first review.
        LAPCLK is an error of its cycle.
      - puf bench figures errors and lapclk_mismatch; unit tests of the
        dying-pulse band and of a dead LAPCLK. The Icarus case with
-       narrowing LAPCLK pulses is not written yet (logic_bench, pending).
+       narrowing LAPCLK pulses is the logic bench's testbench around the
+       model (logic_bench row).
    * - R4
      - A ring that never collapses runs 45 laps and takes 86 to 120 uW.
      - Serious
@@ -153,10 +154,11 @@ The following table lists the cases of the second reading.
      - The agreement figure takes its delays from the transistor run, so it
        never checks the fitted model.
      - Serious
-     - Not built yet. The agreement must run the fitted model with the
-       selected cells' mismatch draws from the run's seed and no delay
-       measured in that run.
-     - Agreement row, pending.
+     - Fixed. At tt the puf bench fits the model in its own folder, writes
+       each challenge's die from the run's own printed draws of every path
+       device, and runs the model on it without jitter. No delay measured in
+       the transistor run enters the model.
+     - Agreement and count_bias rows, both missed at tt and pending.
 
 4 Review of the revision
 ========================
