@@ -169,6 +169,24 @@ model-check: model $(NETLIST) layout
 	exit $$status
 
 # ----------------------------------------------------------------------------
+# Ring period over temperature and supply, outside CI
+# ----------------------------------------------------------------------------
+
+# The ring bench at the typical process over the specification's ranges of
+# temperature and supply, for the datasheet's period figure. Its folder is
+# not committed.
+SWEEP_TEMPS := -40,27,125
+SWEEP_VDDS  := 1.08,1.2,1.32
+SWEEP_JOBS  ?= 2
+SWEEP_RUN   := build/period_sweep
+
+.PHONY: period-sweep
+
+period-sweep: layout
+	signoff sim signoff/ocpuf.toml ring --corner tt --at temp=$(SWEEP_TEMPS) \
+	  --at vdd=$(SWEEP_VDDS) -j $(SWEEP_JOBS) --out $(SWEEP_RUN)
+
+# ----------------------------------------------------------------------------
 # Model records
 # ----------------------------------------------------------------------------
 
@@ -188,6 +206,23 @@ $(MODEL_BUILD)/ocpuf_records: $(MODEL_SOURCES)
 	  --Mdir $(MODEL_BUILD)/obj -o ocpuf_records $(MODEL_SOURCES) > $(MODEL_BUILD)/verilate.log 2>&1 \
 	  || { tail -n 40 $(MODEL_BUILD)/verilate.log; exit 1; }
 	cp $(MODEL_BUILD)/obj/ocpuf_records $@
+
+# ----------------------------------------------------------------------------
+# Datasheet figures
+# ----------------------------------------------------------------------------
+
+# The figures of doc/figures from a sign-off run's spec folder and the period
+# sweep's. The error and histogram figures run the model's records on the
+# parameters that the run fitted.
+RUNS         ?= build/signoff/ocpuf/spec
+SWEEP        ?= $(SWEEP_RUN)/spec
+FIGURES_JOBS ?= 2
+
+.PHONY: figures
+
+figures: model layout-figure
+	$(PYTHON) scripts/datasheet_figures.py $(RUNS) --sweep $(SWEEP) \
+	  --records $(MODEL_BUILD)/ocpuf_records --jobs $(FIGURES_JOBS) --out doc/figures
 
 # ----------------------------------------------------------------------------
 # Python tests

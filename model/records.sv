@@ -11,6 +11,7 @@ module records;
   localparam int CORNER         = 1;
   localparam int MAX_CHALLENGES = 4096;
   localparam int MAX_DIES       = 64;
+  localparam int COUNTS         = 512;   // ocpuf_model saturates COUNT at 511
 
 `ifdef VERILATOR
   import "DPI-C" function real cpu_seconds();
@@ -223,11 +224,14 @@ module records;
   int          dies_wanted;
   int          challenge_total;
   bit          with_jitter;
+  bit          with_histogram;
   longint      evaluations;
   real         start_cpu;
   logic [23:0] challenge_list [MAX_CHALLENGES];
   bit          unique_resp    [MAX_DIES][MAX_CHALLENGES];
   bit          unique_valid   [MAX_DIES][MAX_CHALLENGES];
+  longint      enroll_collapsed [COUNTS];
+  longint      enroll_running   [COUNTS];
 
   // Outcome of the last evaluation
   int          outcome_count;
@@ -305,6 +309,16 @@ module records;
     end
   endtask
 
+  // Enrollment counts, one line a count that occurs, collapsed runs apart
+  // from those halted or still running when CLK rises
+  task automatic print_histogram(input longint total);
+    for (int n = 0; n < COUNTS; n++)
+      if (enroll_collapsed[n] > 0) $display("enroll_collapsed %0d = %0d", n, enroll_collapsed[n]);
+    for (int n = 0; n < COUNTS; n++)
+      if (enroll_running[n] > 0) $display("enroll_running %0d = %0d", n, enroll_running[n]);
+    $display("enroll_evaluations = %0d", total);
+  endtask
+
   // Error rate: each pair enrolled at tt, then evaluated at the corner with
   // fresh jitter, die by die until enough pairs are accepted at both
   task automatic run_error_rate();
@@ -326,6 +340,10 @@ module records;
     accepted    = 0;
     flips       = 0;
     die         = 0;
+    for (int n = 0; n < COUNTS; n++) begin
+      enroll_collapsed[n] = 0;
+      enroll_running[n]   = 0;
+    end
     while (accepted < pairs_wanted) begin
       model.draw_die(seed, die, ENROLL);
       model.draw_residual(seed, die, ENROLL);
@@ -337,6 +355,8 @@ module records;
       for (int c = 0; c < challenge_total; c++) begin
         pairs_total++;
         evaluate(ENROLL, challenge_list[c]);
+        if (outcome_collapsed) enroll_collapsed[outcome_count]++;
+        else enroll_running[outcome_count]++;
         if (outcome_overflow) continue;
         golden = outcome_resp;
         evaluate(CORNER, challenge_list[c]);
@@ -359,6 +379,7 @@ module records;
     $display("dies = %0d", die);
     $display("discard_pct = %.3f", 100.0 * real'(pairs_total - accepted) / real'(pairs_total));
     $display("design_effect = %.4f", design_effect);
+    if (with_histogram) print_histogram(pairs_total);
   endtask
 
   // Uniqueness and uniformity over accepted responses at the corner alone
@@ -433,6 +454,7 @@ module records;
     if (!$value$plusargs("dies=%d", dies_wanted)) dies_wanted = 0;
     if (!$value$plusargs("challenges=%d", challenge_total)) challenge_total = 1024;
     with_jitter = !$test$plusargs("nojitter");
+    with_histogram = $test$plusargs("histogram");
     require(thresh >= 0 && thresh <= 511, "+thresh must lie in 0 to 511");
     require(challenge_total >= 1 && challenge_total <= MAX_CHALLENGES, "+challenges must lie in 1 to 4096");
     evaluations = 0;
@@ -447,6 +469,7 @@ module records;
         run_single();
       end else begin
         require(pairs_wanted > 0 || dies_wanted > 0, "+pairs=N or +dies=N is needed");
+        require(!with_histogram || pairs_wanted > 0, "+histogram needs +pairs=N");
         model.seed_stream(model.CHALLENGE_STREAM, model.stream_key(seed, model.CHALLENGE_KEY, 64'd0));
         for (int c = 0; c < challenge_total; c++) model.next_challenge(challenge_list[c]);
         start_cpu = now_cpu();

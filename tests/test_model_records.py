@@ -287,6 +287,35 @@ def test_uniqueness_figures_are_fractions():
     assert values["evaluations"] == str(4 * 256)
 
 
+
+# Without jitter the corner repeats the enrollment exactly, so the collapsed
+# runs at or below THRESH are the accepted pairs and the rest are halted at
+# THRESH + 1. The other lines are those of a run without +histogram.
+def test_histogram_counts_every_enrollment():
+    arguments = [RECORDS, f"+enroll={TT}", f"+corner={TT}", "+seed=3", "+pairs=5000",
+                 "+nojitter", "+thresh=8"]
+    plain = run(arguments)
+    counted = run(arguments + ["+histogram"])
+    assert plain.returncode == 0 and counted.returncode == 0, counted.stdout + counted.stderr
+    lines = [line for line in counted.stdout.splitlines() if not line.startswith("enroll_")]
+    assert [line for line in lines if not line.startswith("cpu_s")] == \
+        [line for line in plain.stdout.splitlines() if not line.startswith("cpu_s")]
+    bins = {"collapsed": {}, "running": {}}
+    for line in counted.stdout.splitlines():
+        if line.startswith("enroll_") and not line.startswith("enroll_evaluations"):
+            name, count, _, runs = line.split()
+            bins[name[len("enroll_"):]][int(count)] = int(runs)
+    values = figures(counted.stdout)
+    assert sum(bins["collapsed"].values()) == int(values["accepted_pairs"])
+    assert max(bins["collapsed"]) <= 8 and min(bins["collapsed"]) >= 1
+    assert bins["running"] and set(bins["running"]) == {9}
+    total = sum(bins["collapsed"].values()) + sum(bins["running"].values())
+    assert total == int(values["pairs"]) == int(values["enroll_evaluations"])
+
+
+def test_histogram_needs_pairs():
+    assert "+histogram needs +pairs=N" in failing(f"+corner={TT}", "+dies=2", "+histogram")
+
 # ----------------------------------------------------------------------------
 # Icarus
 # ----------------------------------------------------------------------------
