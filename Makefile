@@ -1,5 +1,5 @@
 # ============================================================================
-# Makefile          Lap counter synthesis, netlist and checks
+# Makefile          Lap counter synthesis, flow, netlist and checks
 # ============================================================================
 
 PDK_ROOT ?= /opt/pdk
@@ -16,7 +16,6 @@ BUILD    ?= build/logic
 
 STDCELL     := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell
 LIBERTY     := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-CELL_SPICE  := $(STDCELL)/spice/sg13g2_stdcell.spice
 CELL_MODELS := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
 SPICEINIT   := $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit
 
@@ -31,7 +30,7 @@ SIM_RUN     := $(BUILD)/sim
 export PDK_ROOT
 
 .DELETE_ON_ERROR:
-.PHONY: synth netlist logic-check logic-test test clean crossings layout layout-figure lvs-netlist
+.PHONY: synth flow netlist logic-check logic-test test clean crossings layout layout-figure lvs-netlist
 
 # ----------------------------------------------------------------------------
 # Synthesis
@@ -49,14 +48,22 @@ $(GATES): $(RTL) scripts/synth.tcl
 	  /Chip area/ { keep = 0 } END { printf "%s", text }' $(BUILD)/synth.log
 
 # ----------------------------------------------------------------------------
-# SPICE netlist
+# OpenROAD flow and the routed netlist
 # ----------------------------------------------------------------------------
+
+FLOW_BUILD   ?= build/flow
+FLOW_SOURCES := $(RTL) $(wildcard flow/*)
+ROUTED       := $(FLOW_BUILD)/results/ihp-sg13g2/lap_counter/base/6_final.cdl
+
+flow: $(ROUTED)
+
+$(ROUTED): $(FLOW_SOURCES)
+	flow/run.sh $(FLOW_BUILD)
 
 netlist: $(NETLIST)
 
-$(NETLIST): $(GATES) scripts/netlist_to_spice.py
-	$(PYTHON) scripts/netlist_to_spice.py $(GATES) -o $@ \
-	  --cells $(CELL_SPICE) --liberty $(LIBERTY)
+$(NETLIST): $(ROUTED) scripts/routed_netlist.py
+	$(PYTHON) scripts/routed_netlist.py $(ROUTED) -o $@
 
 # ----------------------------------------------------------------------------
 # Transistor-level check
