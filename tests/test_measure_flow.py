@@ -70,11 +70,11 @@ def test_bad_slack_report_fails(damage):
 # ----------------------------------------------------------------------------
 
 def test_route_violations_last_pass():
-    assert route_violations(case("flow_route.log"), case("flow_route_drc.rpt")) == 2
+    assert route_violations(case("flow_route_log.txt"), case("flow_route_drc.rpt")) == 2
 
 
 def test_clean_route():
-    log = case("flow_route.log").replace("with 2 violations", "with 0 violations") \
+    log = case("flow_route_log.txt").replace("with 2 violations", "with 0 violations") \
                                 .replace("violations = 2.", "violations = 0.")
     assert route_violations(log, "") == 0
 
@@ -88,7 +88,7 @@ def test_clean_route():
 def test_bad_route_report_fails(log_damage, report):
     drc = case("flow_route_drc.rpt") if report is None else report
     with pytest.raises(ReportError):
-        route_violations(log_damage(case("flow_route.log")), drc)
+        route_violations(log_damage(case("flow_route_log.txt")), drc)
 
 
 # ----------------------------------------------------------------------------
