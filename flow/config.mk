@@ -55,6 +55,5 @@ export CTS_BUF_DISTANCE = 100
 
 export FASTROUTE_TCL = $(OCPUF_ROOT)/flow/fastroute.tcl
 
-# Filler only, because the decap cells of the platform's list are not clean
-# before detailed routing
+# Fillers only, without the decap cells of the platform's list
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

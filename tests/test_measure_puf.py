@@ -1004,3 +1004,51 @@ def test_failed_simulation_still_fails_the_bench(bench_at_tt):
     bench_at_tt.setattr(puf_bench, "simulate", stops)
     with pytest.raises(puf_bench.ngspice_run.NgspiceError):
         puf_bench.main()
+
+
+# ----------------------------------------------------------------------------
+# Loads and clock tree of the routed counter
+# ----------------------------------------------------------------------------
+
+def kit_cells():
+    root = Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
+    return puf_bench.kit_cells(root / puf_bench.STDCELL / "spice/sg13g2_stdcell.spice")
+
+
+def test_clock_tree_leads_to_the_lap_flops():
+    cells = kit_cells()
+    loads, flop = puf_bench.counter_loads(CASES / "routed_counter_loads.sp", cells)
+    assert flop == "sg13g2_dfrbpq_1"
+
+    # LAPCLK and SMP each see one root buffer, CLR and EN one input buffer
+    def input_gates(cell):
+        gates = {}
+        for model, gate, width, size in cells[cell][1]:
+            if gate == "A":
+                gates[(model, size)] = gates.get((model, size), 0.0) + width
+        return gates
+
+    assert dict(loads["lapclk"]) == pytest.approx(input_gates("sg13g2_buf_4"))
+    assert dict(loads["smp"]) == pytest.approx(input_gates("sg13g2_buf_4"))
+    assert dict(loads["clr"]) == pytest.approx(input_gates("sg13g2_buf_1"))
+    assert sum(loads["lapclk"].values()) > 1.5 * sum(loads["clr"].values())
+    assert not loads["taps0"]
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: text.replace("Xlap1 q1 clknet_leaf_1 d1", "Xlap1 q1 d1 clknet_leaf_1"), "pin D"),
+    (lambda text: text.replace("Xlap1 q1 clknet_leaf_1 d1 run vddd vssd sg13g2_dfrbpq_1",
+                               "Xlap1 q1 nq1 clknet_leaf_1 d1 run vddd vssd sg13g2_dfrbp_1"),
+     "one flop type"),
+    (lambda text: text.replace("Xclkbuf_1_1 clknet_leaf_1 clknet_0_lapclk",
+                               "Xclkbuf_1_1 clknet_0_lapclk clknet_0_lapclk"), "loops"),
+    (lambda text: text.replace("Xlap0 q0 clknet_leaf_0", "Xlap0 q0 clknet_0_smp")
+                      .replace("Xlap1 q1 clknet_leaf_1", "Xlap1 q1 clknet_0_smp"), "found []"),
+], ids=["data-pin", "two-flop-types", "loop", "no-flop"])
+def test_bad_clock_tree_fails(tmp_path, damage, message):
+    netlist = tmp_path / "routed.sp"
+    text = damage((CASES / "routed_counter_loads.sp").read_text())
+    assert text != (CASES / "routed_counter_loads.sp").read_text()
+    netlist.write_text(text)
+    with pytest.raises(puf_bench.BenchError, match=re.escape(message)):
+        puf_bench.counter_loads(netlist, kit_cells())
