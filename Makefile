@@ -204,4 +204,4 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 clean:
-	rm -rf $(BUILD)
+	rm -rf $(BUILD) $(FLOW_BUILD)
