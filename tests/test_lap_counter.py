@@ -124,7 +124,7 @@ def test_capture_reads_counter_flip_flops(routed):
                 if origin(pins["CLK"], drivers) == "smp"
                 and drivers.get(pins["D"], ("",))[0] != "sg13g2_tiehi"]
     assert len(captured) == 10
-    assert "halt" in captured
+    assert origin("halt", drivers) in captured
     assert set(captured) <= counter_outputs
 
 
