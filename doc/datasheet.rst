@@ -187,12 +187,18 @@ laps. A challenge is accepted when OVERFLOW is low. At enrollment (tt, 1.2 V,
 27 C) the accepted challenges and their responses are stored, and a challenge
 is used in the field only when it is accepted again.
 
-Figure 1 shows the first laps of a free-running ring without mismatch at
-typical (ring bench at tt and 1.2 V, CI run of commit eb2ab0c).
+Figure 1 shows the first laps of a free-running ring without mismatch on the
+extracted array at tt, 1.2 V and 27 C (free_run bench, CI run of commit
+8ec7bf1). The figures of this datasheet are drawn by
+scripts/datasheet_figures.py (`make figures`) from the folders of the runs
+that they name, and each PNG carries those folders in its description.
 
 .. image:: figures/ring_first_laps.png
 
-Figure 2 shows one evaluation of the whole macro that collapses.
+Figure 2 shows one evaluation of the whole macro that collapses (puf bench
+at tt, seed 1, challenge a5c3e1, extracted array, CI run of commit 8ec7bf1).
+The ring rests after 5 laps of edge B, 81 ns after CLK falls, and the macro
+returns COUNT = 5 and RESP = 0 with OVERFLOW low. HALT stays low.
 
 .. image:: figures/puf_cycle.png
 
@@ -281,7 +287,8 @@ are given beside each device in spice/.
        replica of the footer with 1.9 pF of cap_cmim on VBN
    * - lap_counter
      - 9-bit Gray counter and HALT on LAPCLK, capture of the count and HALT
-       on SMP, collapse test; 124 standard cells after synthesis
+       on SMP, collapse test; 124 standard cells after synthesis, 194 after
+       the flow's buffering and clock tree
 
 6 Results
 =========
@@ -467,14 +474,108 @@ meets its limit only at tt (section 6.4), and the model undercounts the
 transistors' laps at tt by one or two. Both stand in the pending list
 (section 9).
 
-The lap period against temperature and supply is shown in figure 3.
+Figure 3 shows the period of the free-running ring without mismatch
+against temperature and supply at the typical process (`make period-sweep`,
+nine ring bench runs on the extracted array, run on commit 3fffb54), with
+the five sign-off corners of the CI run of commit 8ec7bf1 as points. At tt
+the period is 14.60, 14.57 and 15.33 ns at -40, 27 and 125 C and 1.2 V, and
+19.59 ns at 125 C and 1.08 V.
 
-.. image:: figures/period.png
+.. image:: figures/period_sweep.png
 
 6.3 Logic
 ---------
 
-LOGIC_RESULTS
+The lap counter is checked in Icarus on its RTL and on the gate netlist of
+`make synth` by two testbenches. The testbench around the model drives LAPCLK
+and the latched taps from three dies of the real-number model (two with the
+tt parameters, one with the ss_cold parameters, jitter on), with SMP 0.3 ns
+after CLK rises and the clear 0.5 ns after SMP. It forms every expected COUNT,
+RESP, OVERFLOW and HALT from the model's waveform, and compares the
+undisturbed cycles with the model's own outputs as well. Its 330 cycles a
+view cover challenges at THRESH 0, 16 and 511 with the narrowing laps before
+each collapse, a halt before a collapse in consecutive cycles, THRESH changed
+after SMP, LAPCLK edges within 0.3 ns of SMP (within 50 ps either count is
+accepted), saturation at 511, HALT at exactly THRESH + 1 laps with the ring
+silent after it, and EN low in each phase. It makes 7094 checks a view. The
+hand-made testbench holds the reset test, whose unknown outputs give the
+logic_reset figure, and its failures are counted with those of the model
+testbench.
+
+The counter is placed and routed by the kit's stock OpenROAD flow from its
+RTL (flow/run.sh, `make flow`). The flow times the kit's slow (1.08 V, 125 C)
+and fast (1.32 V, -40 C) Liberty views with a derate of 0.95 early and 1.05
+late, and the slacks are read after extraction. The flow's own LVS step
+fails as installed and is left out, and no GDS is written. The routed
+netlist, written against the kit's CDL, is the counter that the gates bench
+simulates at transistor level, and the co-simulated benches take the
+counter's input loads from it. The constraints are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal or path
+     - Constraint
+     - Reason
+   * - LAPCLK
+     - Clock of 5 ns
+     - The shortest lap that the period row allows
+   * - SMP
+     - Clock of 1000 ns
+     - CLK through two inverters
+   * - TAPS
+     - 0 to 1 ns after SMP
+     - The sampler captures within 1 ns of CLK rising
+   * - RESP, OVERFLOW, COUNT
+     - Valid 20 ns after SMP
+     - Output timing of section 4
+   * - HALT
+     - Within one lap of LAPCLK
+     - Resets the ring through the phase generator
+   * - Count capture, LAPCLK to SMP
+     - At most 5 ns without clock latency, no hold check
+     - The Gray count is sampled while the ring may run, so a capture is off
+       by at most one
+   * - THRESH into the lap flops
+     - At most 50 ns, no hold check
+     - THRESH moves only while the clear holds the lap flops
+   * - Clear and EN to the asynchronous clears
+     - At most 2.5 ns, no removal check
+     - The first LAPCLK edge comes one starved fall and five stages after
+       the clear falls
+
+The results of the logic are given below (signoff sim of the logic and flow
+benches on commit 982e484).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - Figure
+     - Source
+   * - logic_bench: failed checks, RTL and gates (0)
+     - 0
+     - Icarus
+   * - logic_reset: unknown outputs after reset (0)
+     - 0
+     - Icarus
+   * - setup_slack (ns), worst of slow and fast (0)
+     - 1.262 (slow), 2.012 (fast)
+     - OpenROAD, routed
+   * - hold_slack (ns), worst of slow and fast (0)
+     - 0.352 (slow), 0.145 (fast)
+     - OpenROAD, routed
+   * - route: violations after detailed routing (0)
+     - 0
+     - OpenROAD, routed
+   * - Cells after the flow
+     - 194 (21 flip-flops, 6 clock buffers, 38 repair buffers), 1424 fillers
+     - OpenROAD, routed
+
+The planted fault fault_logic compares HALT with >= in place of >, so the
+counter halts and rejects at THRESH laps. In a copy with the patch and the
+gates synthesised again, the logic bench counted 360 failures over both
+views.
 
 6.4 Model
 ---------
@@ -488,23 +589,34 @@ rate is the exact binomial upper 95% bound, widened by the spread between
 dies.
 
 Figure 4 shows the collapse counts of the model at tt over the counts of the
-transistors in the puf bench.
+transistors (the fit of the CI run of commit 8ec7bf1 over 66 dies of 1024
+challenges at THRESH = 511, against the 16 whole-macro challenges of that
+run's puf bench at tt). In the model 88.5% of the challenges collapse within
+16 laps and 1.7% do not collapse within the low phase. The transistors'
+accepted counts lie from 4 to 15 laps, mean 9.0, and two challenges halted
+above 16. The model's mean at or below 16 is 6.9 laps, which is the
+undercount of the agreement row.
 
 .. image:: figures/count_histogram.png
 
 Figure 5 shows the error rate and the discard against the threshold at the
-worst corner.
+worst corner, ff_hot_wcs, enrolled at tt (parameters of the CI run of
+commit 8ec7bf1, seed 1, 1e6 accepted pairs a point against 3e6 in the rows).
+At THRESH = 16 the bound is 9.7e-2 at 14.3% discard, at 8 it is 1.9e-2 at
+41.6%, and at 4 it is 3.1e-5 at 77.4%, so no threshold meets both limits at
+this corner with the present cell.
 
-.. image:: figures/threshold_sweep.png
+.. image:: figures/error_discard.png
 
 Figure 6 shows each mismatch term's share of the variance of a stage's
-tf - tr at the five corners. The footer's threshold carries 0.54 to 0.78 of
+tf - tr at the five corners (model fit on the stage cut from the extracted
+array, CI run of commit 8ec7bf1, sample 1). The footer's threshold carries 0.54 to 0.78 of
 it, the switch's 0.02 to 0.19, the PMOS's 0.02 to 0.06 and the previous
 footer's up to 0.19. The residual, 0.02 to 0.15, is what the sensitivities
 do not explain, and it is drawn independently at tt and at the corner, so
 the model's error rates at the ff corners are a worst case.
 
-.. image:: figures/term_table.png
+.. image:: figures/term_shares.png
 
 7 Verification
 ==============
@@ -569,7 +681,8 @@ Four planted faults, each a patch applied to a copy of the project, show that
 the rows catch a designer's slip. The start-up source moved onto the bias
 node is caught by the startup row, phase_gen's late-release capacitor drawn
 with both sides doubled by the uniformity row, a missing Via2 on a select
-line by the array's LVS, and FAULT_LOGIC.
+line by the array's LVS, and HALT compared with >= in place of > by the
+logic bench.
 
 8 Layout
 ========

@@ -606,3 +606,18 @@ widths, 0.85 to 1.00 tf, were added. At ff_hot_wcs two of them leave low
 pulses of 0.25 and 0.43 ns at node 1, which die in stage 2, and the two
 narrowest die in the first stage (signoff sim of the model bench at
 ff_hot_wcs, sample 1).
+
+30 OVERFLOW followed the live THRESH
+====================================
+
+The logic bench's testbench around the model failed 14 checks, 7 a view,
+all of one kind. The counter compared its held count with THRESH as it stood
+on the pins, so OVERFLOW moved with THRESH while RESP was valid. A cycle that
+collapsed after more than 16 laps at THRESH = 511 was rejected once THRESH
+was set to 16 for the next cycle, where the waveform and the model's own
+OVERFLOW both accept it. HALT, a flip-flop on LAPCLK that equals count >
+THRESH while THRESH is held through the low phase, is now captured with the
+count at SMP, and OVERFLOW is taken from the captured HALT. The counter went
+from 143 to 124 standard cells after synthesis, and the bench then counted
+no failure (benches/logic.py on the branch of the logic bench, and signoff
+sim of the logic bench on commit 982e484).

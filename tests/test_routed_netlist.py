@@ -8,13 +8,13 @@ from pathlib import Path
 
 import pytest
 
+from test_lap_counter import LAP_COUNTER_PINS, spice_lines
+
 REPO = Path(__file__).resolve().parents[1]
 SCRIPT = REPO / "scripts" / "routed_netlist.py"
 CASE = REPO / "tests" / "cases" / "routed_counter.cdl"
 
-PINS = (["lapclk", "smp", "clr", "en"] + [f"thresh{k}" for k in range(9)]
-        + [f"taps{k}" for k in range(8)] + ["halt", "resp", "overflow"]
-        + [f"count{k}" for k in range(9)] + ["vddd", "vssd"])
+PINS = LAP_COUNTER_PINS
 
 
 def rename(text, tmp_path):
@@ -26,20 +26,10 @@ def rename(text, tmp_path):
     return done, output
 
 
-def logical_lines(path):
-    lines = []
-    for raw in path.read_text().splitlines():
-        if raw.startswith("+"):
-            lines[-1] += " " + raw[1:].strip()
-        elif raw.strip() and not raw.startswith("*"):
-            lines.append(raw.strip())
-    return lines
-
-
 def test_macro_pin_order_and_names(tmp_path):
     done, output = rename(CASE.read_text(), tmp_path)
     assert done.returncode == 0, done.stderr
-    lines = logical_lines(output)
+    lines = spice_lines(output)
     assert lines[0].split() == [".subckt", "lap_counter"] + PINS
     assert lines[-1] == ".ends lap_counter"
     instances = {line.split()[0]: line.split()[1:] for line in lines[1:-1]}
