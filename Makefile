@@ -16,6 +16,7 @@ BUILD    ?= build/logic
 
 STDCELL     := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell
 LIBERTY     := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CELL_SPICE  := $(STDCELL)/spice/sg13g2_stdcell.spice
 CELL_MODELS := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
 SPICEINIT   := $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit
 
@@ -50,7 +51,20 @@ $(GATES): $(RTL) scripts/synth.tcl
 	  /Chip area/ { keep = 0 } END { printf "%s", text }' $(BUILD)/synth.log
 
 # ----------------------------------------------------------------------------
-# OpenROAD flow and the routed netlist
+# SPICE netlist
+# ----------------------------------------------------------------------------
+
+# The benches keep the synthesised gates. With the routed netlist's loads the
+# puf bench stopped on the time step (OCPUF design failures, "The routed
+# counter in the whole-macro benches").
+netlist: $(NETLIST)
+
+$(NETLIST): $(GATES) scripts/netlist_to_spice.py
+	$(PYTHON) scripts/netlist_to_spice.py $(GATES) -o $@ \
+	  --cells $(CELL_SPICE) --liberty $(LIBERTY)
+
+# ----------------------------------------------------------------------------
+# OpenROAD flow
 # ----------------------------------------------------------------------------
 
 FLOW_BUILD   ?= build/flow
@@ -61,11 +75,6 @@ flow: $(ROUTED)
 
 $(ROUTED): $(FLOW_SOURCES)
 	flow/run.sh $(FLOW_BUILD)
-
-netlist: $(NETLIST)
-
-$(NETLIST): $(ROUTED) scripts/routed_netlist.py
-	$(PYTHON) scripts/routed_netlist.py $(ROUTED) -o $@
 
 # ----------------------------------------------------------------------------
 # Transistor-level check

@@ -98,7 +98,6 @@ COUNTER_IN   = (["lapclk", "smp", "clr", "en"] + [f"thresh{b}" for b in range(9)
                 + [f"taps{b}" for b in range(8)])
 COUNTER_OUT  = ["halt", "resp", "overflow"] + [f"count{b}" for b in range(9)]
 CLOCK_PIN    = "CLK"
-CLOCK_BUFFER = re.compile(r"sg13g2_buf_\d+")
 BRIDGE_DELAY = 200e-12  # clock to output of the counter's flops at typical
 OUTPUT_EDGE  = 100e-12  # a flop's output into 10 fF
 LOAD_LENGTH  = 0.13e-6
@@ -198,11 +197,11 @@ def kit_cells(path):
 def counter_loads(netlist, cells):
     """Gate widths that the counter's cells put on each input, and its clock cells.
 
-    Returns {net: {(model, length): width}} and the flop type at the leaves
-    of the clock tree that LAPCLK drives.
+    Returns {net: {(model, length): width}} and the cells whose clock pin is
+    on LAPCLK.
     """
     loads = {net: defaultdict(float) for net in COUNTER_IN}
-    sinks = defaultdict(list)
+    clocked = set()
     instances = [line.split() for line in spice_lines(netlist) if line[0] in "xX"]
     if not instances:
         raise BenchError(f"no cell instance in {netlist}")
@@ -213,37 +212,19 @@ def counter_loads(netlist, cells):
         pins, devices = cells[cell]
         if len(pins) != len(nodes):
             raise BenchError(f"{netlist}: {words[0]} has {len(nodes)} nodes, {cell} {len(pins)}")
-        connections = dict(zip(pins, nodes))
-        for pin, net in connections.items():
-            sinks[net].append((cell, pin, connections))
+        for pin, net in zip(pins, nodes):
             if net not in loads:
                 continue
+            if net == "lapclk":
+                if pin != CLOCK_PIN:
+                    raise BenchError(f"{netlist}: LAPCLK reaches pin {pin} of {cell}")
+                clocked.add(cell)
             for model, gate, width, size in devices:
                 if gate == pin:
                     loads[net][(model, size)] += width
-    return loads, clock_leaves(sinks, netlist)
-
-
-def clock_leaves(sinks, netlist, root="lapclk"):
-    """The one flop type that the buffer tree from root clocks."""
-    flops, nets, seen = set(), [root], set()
-    while nets:
-        net = nets.pop()
-        seen.add(net)
-        for cell, pin, connections in sinks[net]:
-            if CLOCK_BUFFER.fullmatch(cell) and pin == "X":
-                continue
-            if CLOCK_BUFFER.fullmatch(cell) and pin == "A":
-                if connections["X"] in seen:
-                    raise BenchError(f"{netlist}: the tree of {root} loops at {connections['X']}")
-                nets.append(connections["X"])
-            elif pin == CLOCK_PIN:
-                flops.add(cell)
-            else:
-                raise BenchError(f"{netlist}: {root} reaches pin {pin} of {cell} on {net}")
-    if len(flops) != 1:
-        raise BenchError(f"{netlist}: expected one flop type on {root}, found {sorted(flops)}")
-    return flops.pop()
+    if len(clocked) != 1:
+        raise BenchError(f"{netlist}: expected one flop type on LAPCLK, found {sorted(clocked)}")
+    return loads, clocked.pop()
 
 
 # ----------------------------------------------------------------------------
@@ -487,11 +468,9 @@ def cosim_counter(image, loads, vddd):
            "* Input loads"]
 
     # Each input carries one inverter whose gate area is that of the gates
-    # that the routed counter's cells hang on it, at the kit's shortest
-    # length. On LAPCLK and SMP this is the input stage of the clock tree's
-    # root buffer, so a runt there draws about the same charge and crowbar
-    # current as the cells. Icarus runs the netlist of make synth, which is
-    # synthesised from the same RTL. THRESH
+    # that the counter's cells hang on it, at the kit's shortest length. On
+    # LAPCLK and SMP this is exactly the flops' clock input stage, so a runt
+    # there draws the same charge and crowbar current as the cells. THRESH
     # moves only while CLK is high, driven by its pins, so its load is left
     # out.
     for net in COUNTER_IN:

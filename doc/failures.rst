@@ -621,3 +621,18 @@ count at SMP, and OVERFLOW is taken from the captured HALT. The counter went
 from 143 to 124 standard cells after synthesis, and the bench then counted
 no failure (benches/logic.py on the branch of the logic bench, and signoff
 sim of the logic bench on commit 982e484).
+
+31 The routed counter in the whole-macro benches
+===============================================
+
+The routed netlist that the flow writes against the kit's CDL ran on the
+gates bench with no error at tt (two seeds, 19.7 CPU minutes against 13.9
+with the synthesised gates). The puf bench then took the counter's input
+loads from it, where every input pin drives one input buffer (0.74 um of
+NMOS gate on LAPCLK and SMP against 7.4 um with the unbuffered gates). In the
+CI run of commit 133d64a seed 1 stopped on the time step at 5.5003 us, 0.3
+ns after CLK falls for the fourth challenge, at all four tolerances of the
+bench, at tt and in the golden run of ff_hot, and so did signoff sim of the
+puf bench at tt on commit 982e484. The benches went back to the synthesised
+gates and their loads, converted by scripts/netlist_to_spice.py, and the flow
+and its bench stand apart from them. The cause of the stop is not found.
