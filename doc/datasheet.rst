@@ -355,6 +355,7 @@ corner.
      - ss_cold_bcs
      - ff_hot_wcs
      - Source
+     - Status
    * - function: cycles in error, 4 seeds (0)
      - 0
      - 0
@@ -362,6 +363,7 @@ corner.
      -
      -
      - extracted
+     - met
    * - gates_function: cycles in error, counter as transistors, 2 seeds (0)
      - 0, 0
      - 0, 0
@@ -369,6 +371,7 @@ corner.
      -
      -
      - extracted
+     - met
    * - flips: mean per seed of 4 challenges (0.25)
      - 0
      - 0
@@ -376,6 +379,7 @@ corner.
      -
      -
      - extracted
+     - met
    * - accepted challenges of 4, by seed
      - 4, 4, 3, 3
      - 3, 4, 3, 3
@@ -383,6 +387,7 @@ corner.
      -
      -
      - extracted
+     - printed
    * - period (ns) at 1.08 / 1.32 V (5 to 25)
      - 16.52 / 13.35
      - 22.46 / 16.85
@@ -390,6 +395,7 @@ corner.
      - 19.03 / 13.70
      - 15.09 / 13.04
      - extracted
+     - met
    * - power (uW) at 1 MHz (80 at tt)
      - 40.5, 39.9, 48.1, 43.8
      - (28.9, 27.3, 31.4, 31.1)
@@ -397,6 +403,7 @@ corner.
      -
      -
      - extracted
+     - met
    * - startup (us), EN step / supply ramp (10)
      - 0.52 / 6.89
      - 0.49 / 7.84
@@ -404,13 +411,23 @@ corner.
      - 0.63 / 8.09
      - 1.96 / 5.56
      - extracted
-   * - nominal_no_collapse: ring without mismatch collapsed in 500 ns (0)
+     - met
+   * - nominal_no_collapse: collapsed within 500 ns without mismatch (0)
      - 0
      - 0
      - 0
      - 0
      - 1
      - extracted
+     - pending
+   * - nominal_halt: challenges halted without mismatch (4)
+     - 4
+     -
+     -
+     -
+     -
+     - extracted
+     - met
    * - launch_skew (ns), project row (0.1)
      - 0.362
      - 0.019
@@ -418,6 +435,7 @@ corner.
      - 0.107
      - 0.181
      - extracted
+     - pending
    * - ber, one-sided 95% bound (1e-4)
      - 1.0e-6, 1.0e-6
      - 3.1e-3, 7.0e-3
@@ -425,6 +443,7 @@ corner.
      - 2.5e-3, 4.2e-3
      - 9.8e-2, 1.0e-1
      - model
+     - pending
    * - discard (%) (45)
      - 12.1, 12.1
      - 22.1, 22.8
@@ -432,6 +451,7 @@ corner.
      - 32.6, 32.9
      - 14.3, 14.3
      - model
+     - met
    * - uniqueness, inter-die Hamming distance (0.45 to 0.55)
      - 0.5000, 0.5001
      -
@@ -439,6 +459,7 @@ corner.
      -
      -
      - model
+     - met
    * - uniformity, fraction of ones (0.45 to 0.55)
      - 0.509, 0.545
      -
@@ -446,13 +467,15 @@ corner.
      -
      -
      - model
-   * - agreement: largest count error (%), model against transistors (25)
+     - met
+   * - agreement: largest count error (%) (25)
      - 26.67, 14.29, 21.43, 33.33
      -
      -
      -
      -
      - model and extracted
+     - pending
    * - count_bias: mean signed count error (%), project row (-10 to 10)
      - -12.26
      -
@@ -460,13 +483,47 @@ corner.
      -
      -
      - model and extracted
-   * - footer_share_both, 2 x 60 stage draws (0.8)
+     - pending
+   * - footer_share: own footer, 2 x 60 stage draws (0.8)
+     - 0.802, 0.823
+     -
+     -
+     -
+     -
+     - schematic stage, extracted node wiring
+     - met
+   * - footer_share_both: own and previous footer (0.8)
      - 0.835, 0.860
      - 0.800, 0.868
      - 0.774, 0.814
      -
      -
-     - schematic stage with extracted node wiring
+     - schematic stage, extracted node wiring
+     - pending
+   * - logic_reset: unknown outputs in Icarus (0)
+     - 0
+     -
+     -
+     -
+     -
+     - RTL and gates
+     - met
+   * - fault_circuit_transistor caught by startup
+     - caught
+     -
+     -
+     -
+     -
+     - extracted
+     - met
+   * - fault_circuit_model caught by uniformity
+     - caught
+     -
+     -
+     -
+     -
+     - model
+     - met
 
 The ring without mismatch still runs 500 ns after release at every corner
 but ff_hot_wcs, where it collapses after 28 laps. The model's error rate
@@ -507,9 +564,11 @@ RTL (flow/run.sh, `make flow`). The flow times the kit's slow (1.08 V, 125 C)
 and fast (1.32 V, -40 C) Liberty views with a derate of 0.95 early and 1.05
 late, and the slacks are read after extraction. The flow's own LVS step
 fails as installed and is left out, and no GDS is written. The routed
-netlist, written against the kit's CDL, is the counter that the gates bench
-simulates at transistor level, and the co-simulated benches take the
-counter's input loads from it. The constraints are listed below.
+netlist, written against the kit's CDL, ran on the gates bench with no error
+at tt, ss_cold and ff_hot (CI run of commit 133d64a), but with its input
+buffers as the loads of the co-simulated counter the puf bench stopped on
+the time step at tt, so the whole-macro benches keep the synthesised gates.
+The constraints are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -575,7 +634,7 @@ benches on commit 982e484).
 The planted fault fault_logic compares HALT with >= in place of >, so the
 counter halts and rejects at THRESH laps. In a copy with the patch and the
 gates synthesised again, the logic bench counted 360 failures over both
-views.
+views, and the sign-off of the CI run of commit 133d64a caught it.
 
 6.4 Model
 ---------

@@ -7,19 +7,59 @@ current-starved cells, with dynamic thresholding and no trim. It is specified
 from -40 to 125 C and from 1.08 to 1.32 V against golden responses taken at
 27 C and 1.2 V. Every analog block is a hand-written SPICE subcircuit on the
 kit's sg13_lv devices, and the only logic is a 9-bit Gray lap counter in
-SystemVerilog, synthesised to the kit's standard cells.
+SystemVerilog, synthesised and routed on the kit's standard cells.
 
 The whole macro works at every corner as transistors, with its delay array
-drawn (48.00 by 134.72 um, 6466.6 um2) and run as its extracted netlist. The
-array's own configuration passes DRC, LVS and extraction; its balance row is
-missed. A real-number SystemVerilog model of the macro, fitted at each corner
-from perturbation runs of a stage cut from the extracted array, gives the
-error rate, discard, uniqueness and uniformity over millions of dies and
-challenges in Verilator; its error rate meets the limit only at tt. The
-logic's flow is not built yet. Every open item is listed in
-`signoff/pending`.
+drawn (48.00 by 134.72 um) and run as its extracted netlist. The array's own
+configuration passes DRC, LVS and extraction. A real-number SystemVerilog
+model of the macro, fitted at each corner from perturbation runs of a stage
+cut from the extracted array, gives the error rate, discard, uniqueness and
+uniformity in Verilator; its error rate meets the specification's limit only
+at tt. The lap counter passes its testbench around the model and the kit's
+stock OpenROAD flow. Every open item is listed in `signoff/pending`, and the
+datasheet is doc/datasheet.rst.
 
-## 1 Block diagram
+## 1 Key parameters
+
+The key parameters are given below as the least, typical and greatest figure
+over the five sign-off corners (tt; ss_cold at -40 C and 1.08 V; ff_hot at
+125 C and 1.32 V; and the passive crossings ss_cold_bcs and ff_hot_wcs).
+Extracted figures are whole-macro ngspice runs with the delay array as its
+extracted netlist, and model figures come from the real-number model. Every
+figure is from the CI run of commit 8ec7bf1.
+
+| Parameter | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|
+| Supply, VDDA and VDDD | 1.08 | 1.2 | 1.32 | V | |
+| Temperature | -40 | 27 | 125 | C | |
+| Clock, 50% duty | | 1 | | MHz | |
+| Challenge, response | | 24, 1 | | bit | |
+| Free-running lap period | 10.75 | 14.56 | 22.46 | ns | extracted |
+| Average power at 1 MHz, 4 seeds of 4 challenges | 27.3 | 39.9 to 48.1 | 92.4 | uW | extracted |
+| Bias start-up, EN step or 10 us supply ramp | 0.49 | 0.52 | 8.09 | us | extracted |
+| Bit error rate of accepted responses, threshold 16 | 1.0e-6 | 1.0e-6 | 1.0e-1 | | model |
+| Discarded challenges, threshold 16 | 12.1 | 12.1 | 32.9 | % | model |
+| Inter-die Hamming distance, tt | | 0.500 | | | model |
+| Fraction of ones, tt | | 0.509 to 0.545 | | | model |
+| Delay array area | | 6467 | | um2 | layout |
+
+## 2 Ports
+
+The macro has the ports below.
+
+| Port | Direction | Function |
+|---|---|---|
+| VDDA, VSSA | supply | Ring, bias, injector, taps, sampler and phase generator (1.08 to 1.32 V) |
+| VDDD, VSSD | supply | Logic, at the same voltage as VDDA |
+| EN | input | High enables the bias. Low turns it off, holds the ring in reset, clears the logic and sets OVERFLOW |
+| CLK | input | 1 MHz, 50% duty. High resets, low evaluates |
+| CHAL[23:0] | input | Challenge. Bits 3k+2 to 3k select the cell of stage k. Stable from 50 ns before CLK falls until CLK rises |
+| THRESH[8:0] | input | Largest accepted count (16 in every row). Held from 50 ns before CLK falls until CLK rises; the count > THRESH decision is captured with the count at SMP |
+| RESP | output | Response, valid from CLK rising plus 20 ns until the next CLK rising |
+| OVERFLOW | output | High rejects RESP. Same timing as RESP |
+| COUNT[8:0] | output | Laps of edge B before collapse or halt, saturating at 511. Same timing as RESP |
+
+## 3 Block diagram
 
 ```
             CHAL[23:0]                                 THRESH[8:0]
@@ -38,73 +78,98 @@ logic's flow is not built yet. Every open item is listed in
                             +--> collapse_sampler --q0..q7-+
 ```
 
-## 2 Ports
+## 4 Views
 
-The macro has the ports below.
+Each view of the macro and the file that holds it are listed below.
 
-| Port | Direction | Function |
-|---|---|---|
-| VDDA, VSSA | supply | Ring, bias, injector, taps, sampler and phase generator (1.08 to 1.32 V) |
-| VDDD, VSSD | supply | Logic, at the same voltage as VDDA |
-| EN | input | High enables the bias. Low turns it off, holds the ring in reset, clears the logic and sets OVERFLOW |
-| CLK | input | 1 MHz, 50% duty. High resets, low evaluates |
-| CHAL[23:0] | input | Challenge. Bits 3k+2 to 3k select the cell of stage k. Stable from 50 ns before CLK falls until CLK rises |
-| THRESH[8:0] | input | Largest accepted count (16 in every row) |
-| RESP | output | Response, valid from CLK rising plus 20 ns until the next CLK rising |
-| OVERFLOW | output | High rejects RESP |
-| COUNT[8:0] | output | Laps of edge B before collapse or halt, saturating at 511 |
+| View | File |
+|---|---|
+| Schematic, one block a file | spice/delay_cell.sp, tg_mux8.sp, select_driver.sp, ring_stage.sp, delay_array.sp, delay_dummy.sp, edge_injector.sp, tap_buffer.sp, collapse_sampler.sp, phase_gen.sp, ctat_bias.sp, ocpuf.sp (top level) |
+| Logic RTL | rtl/lap_counter.sv |
+| Logic gates and layout | build/logic/lap_counter.v (`make synth`) and its SPICE form build/logic/lap_counter.sp (`make netlist`); placed and routed by flow/run.sh into build/flow (`make flow`) |
+| Layout of the delay array | layout/delay_array.py and its tiles (`make layout`, build/layout/delay_array.gds) |
+| Real-number model | rtl/ocpuf_model.sv, with its fit in model/fit.py and model/decks.py and its Verilator records in model/records.sv |
+| Sign-off configurations | signoff/ocpuf.toml (kind models, every row), signoff/delay_array.toml (the drawn array, kind analog) |
+| Testbenches, transistors | benches/puf.py (puf, nominal, gates), benches/ring.py (ring, free_run), benches/startup.sp, benches/stage.py, benches/balance.py |
+| Testbenches, model and logic | benches/model.py, benches/logic.py with tests/logic/lap_counter_model_tb.sv and lap_counter_tb.sv, benches/flow.py (flow/run.sh) |
+| Datasheet and figures | doc/datasheet.rst, doc/figures/ (scripts/datasheet_figures.py, `make figures`) |
+| Design review and failures | doc/design_review.rst, doc/failures.rst, doc/crossings.rst |
 
-## 3 Results
+## 5 Results
 
-Every figure below is from the CI run of commit 1b235d4 on a clean clone with
-an empty HOME (`.ci/run`, 2026-12-24), whose sign-off ended SIGNOFF OPEN with
-every failed item on the pending list. The delay array runs as the netlist
-extracted from its drawn layout (marked extracted); the other blocks, and the
-stage bench's ring_stage with the extracted node wiring of 19.2 fF on each
-node, are schematic. The column "schematic, 177e441" gives the figure at tt of
-the CI run of commit 177e441, on the schematic with estimated wire loads and
-seven units in the bias mirror, to show which rows moved. A seed is one
-sample of the kit's mismatch.
+Every figure of the table below is from the CI run of commit 8ec7bf1
+(`.ci/run` on a clean clone with an empty HOME, 2026-12-25), whose sign-off
+ended SIGNOFF OPEN with every failed item on the pending list. It is the
+results table of the datasheet. Extracted figures are whole-macro runs with
+the delay array as the netlist that signoff extracts from its layout and
+every other block schematic (signoff's own table labels them schematic,
+since the macro's configuration is of kind models). A seed is one sample of
+the kit's mismatch, and where two or four values are given they are the
+samples in order. Figures in parentheses are printed but not judged.
 
-| Row | Limit | tt (1.2 V, 27 C) | ss_cold (1.08 V, -40 C) | ff_hot (1.32 V, 125 C) | schematic, 177e441, tt | Status |
-|---|---|---|---|---|---|---|
-| function_tt: cycles in error, extracted | 0 | 0 in every seed | | | 0 | met |
-| function: cycles in error, extracted | 0 | 0 in every seed | 0 in every seed | 0 in every seed | 0 | met |
-| gates_function: cycles in error, counter as standard cells, extracted | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met |
-| flips, mean per seed of 4 challenges, extracted | 0.25 | 0 | 0 | 0 | 0 | met |
-| power (uW), puf bench, extracted | 80 | 39.6 to 47.8 | (27.2 to 31.3) | (61.8 to 90.4) | 30.8 to 32.3 | met |
-| power (uW), gates bench, extracted | | (36.7, 48.6) | (26.4, 31.6) | (60.6, 116.7) | (26.1, 27.6) | printed |
-| period (ns), nominal supply, free run, extracted | | (14.56) | (22.46) | (10.49) | (14.30) | printed |
-| period (ns) at 1.08 / 1.32 V, extracted | 5 to 25 | 16.52 / 13.35 | 22.46 / 16.85 | 12.41 / 10.75 | 15.82 / 13.30 | met |
-| startup (us), EN step / 10 us supply ramp, extracted | 10 | 0.52 / 6.89 | 0.49 / 7.84 | 1.86 / 5.75 | 0.31 / 6.52 | met |
-| launch_skew (ns), project row, first lap of the free run, extracted | 0.1 | 0.362 | 0.019 | 0.275 | 0.211 | pending |
-| nominal_no_collapse, free run of 500 ns, extracted | 0 | 0 (37 laps) | 0 (24 laps) | 0 (46 laps) | 0 (38 laps) | met |
-| nominal_halt: challenges halted without mismatch, extracted | 4 | 4, at 55.8 uW | | | 4, at 46.3 uW | met |
-| footer_share, own footer, 2 x 60 draws, schematic stage | 0.8 | 0.802, 0.823 | (0.589, 0.695) | (0.776, 0.814) | 0.853, 0.845 | met |
-| footer_share_both, own and previous footer, schematic stage | 0.8 | 0.835, 0.860 | 0.800, 0.868 | 0.774, 0.814 | 0.871, 0.865 | pending |
-| tg_share, beyond both footers, schematic stage | | (-0.003, -0.003) | (-0.002, 0.000) | (0.002, -0.004) | (-0.004, -0.002) | printed |
-| dt_sigma (ns), sigma of dT from mismatch, schematic stage | | (0.52, 0.73) | (0.99, 1.28) | (0.28, 0.46) | | printed |
-| sign changes against tt, 30 pairs a sample, schematic stage | | | (5, 1) | (1, 3) | | printed |
-| logic_reset: unknown outputs in Icarus | 0 | 0 | | | 0 | met |
-| fault_circuit_transistor caught by startup | | | caught | | caught | met |
+| Row (limit) | tt | ss_cold | ff_hot | ss_cold_bcs | ff_hot_wcs | Source | Status |
+|---|---|---|---|---|---|---|---|
+| function: cycles in error, 4 seeds (0) | 0 | 0 | 0 | | | extracted | met |
+| gates_function: cycles in error, counter as transistors, 2 seeds (0) | 0, 0 | 0, 0 | 0, 0 | | | extracted | met |
+| flips: mean per seed of 4 challenges (0.25) | 0 | 0 | 0 | | | extracted | met |
+| accepted challenges of 4, by seed | 4, 4, 3, 3 | 3, 4, 3, 3 | 4, 3, 2, 3 | | | extracted | printed |
+| period (ns) at 1.08 / 1.32 V (5 to 25) | 16.52 / 13.35 | 22.46 / 16.85 | 12.41 / 10.75 | 19.03 / 13.70 | 15.09 / 13.04 | extracted | met |
+| power (uW) at 1 MHz (80 at tt) | 40.5, 39.9, 48.1, 43.8 | (28.9, 27.3, 31.4, 31.1) | (64.9, 72.0, 92.4, 75.4) | | | extracted | met |
+| startup (us), EN step / supply ramp (10) | 0.52 / 6.89 | 0.49 / 7.84 | 1.86 / 5.75 | 0.63 / 8.09 | 1.96 / 5.56 | extracted | met |
+| nominal_no_collapse: collapsed within 500 ns without mismatch (0) | 0 | 0 | 0 | 0 | 1 | extracted | pending |
+| nominal_halt: challenges halted without mismatch (4) | 4 | | | | | extracted | met |
+| launch_skew (ns), project row (0.1) | 0.362 | 0.019 | 0.275 | 0.107 | 0.181 | extracted | pending |
+| ber, one-sided 95% bound (1e-4) | 1.0e-6, 1.0e-6 | 3.1e-3, 7.0e-3 | 6.6e-2, 7.3e-2 | 2.5e-3, 4.2e-3 | 9.8e-2, 1.0e-1 | model | pending |
+| discard (%) (45) | 12.1, 12.1 | 22.1, 22.8 | 18.2, 18.2 | 32.6, 32.9 | 14.3, 14.3 | model | met |
+| uniqueness, inter-die Hamming distance (0.45 to 0.55) | 0.5000, 0.5001 | | | | | model | met |
+| uniformity, fraction of ones (0.45 to 0.55) | 0.509, 0.545 | | | | | model | met |
+| agreement: largest count error (%) (25) | 26.67, 14.29, 21.43, 33.33 | | | | | model and extracted | pending |
+| count_bias: mean signed count error (%), project row (-10 to 10) | -12.26 | | | | | model and extracted | pending |
+| footer_share: own footer, 2 x 60 stage draws (0.8) | 0.802, 0.823 | | | | | schematic stage, extracted node wiring | met |
+| footer_share_both: own and previous footer (0.8) | 0.835, 0.860 | 0.800, 0.868 | 0.774, 0.814 | | | schematic stage, extracted node wiring | pending |
+| logic_reset: unknown outputs in Icarus (0) | 0 | | | | | RTL and gates | met |
+| fault_circuit_transistor caught by startup | caught | | | | | extracted | met |
+| fault_circuit_model caught by uniformity | caught | | | | | model | met |
 
-Against the schematic run, the rows that moved are those of the ring's speed
-and current: the ring nodes carry 19.2 fF of drawn wiring where 4 fF had been
-estimated, which put the period at ss_cold and 1.08 V at 27.6 ns, over its
-row, until the bias mirror went from seven units to ten (OCPUF design
-failures, "Ring period on the extracted array"). The power at tt rose by
-about 40% with it, the launch skew at tt from 0.211 to 0.362 ns (and fell at
-ss_cold to 0.019 ns), the footer's own share at tt fell from 0.85 to 0.80,
-and the ring without mismatch now runs through at ff_hot. The first
-extracted run also showed a runt on LAPCLK in one collapse at tt, since fixed
-in tap_buffer (OCPUF design failures, "Runt LAPCLK at a collapse on the
-extracted array").
+The logic's rows are given below, from `signoff sim` of the logic and flow
+benches on commit 982e484, which has the lap counter of this README. The
+logic bench runs a testbench around the real-number model (three model dies,
+330 cycles and 7094 checks a view, on the RTL and on the synthesised gates)
+and the hand-made testbench with the reset test. The flow bench runs the
+kit's stock OpenROAD flow on the lap counter, with LAPCLK constrained at
+5 ns, the fastest lap that the period row allows, and a 5% derate at the
+slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners. The constraints and
+their reasons are in the datasheet, section 6.3.
+
+| Row (limit) | Figure | Source | Status |
+|---|---|---|---|
+| logic_bench: failed checks, RTL and gates (0) | 0 | Icarus | met |
+| logic_reset: unknown outputs after reset (0) | 0 | Icarus | met |
+| setup_slack (ns), worst of slow and fast (0) | 1.262 (slow), 2.012 (fast) | OpenROAD, routed | met |
+| hold_slack (ns), worst of slow and fast (0) | 0.352 (slow), 0.145 (fast) | OpenROAD, routed | met |
+| route: violations after detailed routing (0) | 0 | OpenROAD, routed | met |
+| cells after the flow | 194 (21 flip-flops, 6 clock buffers, 38 repair buffers), 1424 fillers | OpenROAD, routed | printed |
+| fault_logic, HALT compared with >= in place of > | 360 failures in a patched copy | Icarus | caught |
+
+The logic bench found that the counter compared the held count with the live
+THRESH, so a THRESH set for the next cycle could reject a response already
+held. HALT is now captured with the count at SMP and OVERFLOW is taken from
+it (OCPUF design failures, "OVERFLOW followed the live THRESH"). The
+whole-macro figures of the first table were made with the counter before
+that change.
+
+The routed netlist, which the flow writes against the kit's CDL, ran on the
+gates bench with no error at all three corners (CI run of commit 133d64a).
+With its input buffers as the counter's loads in the puf bench, seed 1 at tt
+stopped on the time step at every tolerance, so the whole-macro benches keep
+the synthesised gates converted by scripts/netlist_to_spice.py (OCPUF design
+failures, "The routed counter in the whole-macro benches"). In that CI run
+the planted faults were all caught (3 of 3 in ocpuf, fault_logic among them)
+and the flow bench printed the figures above.
 
 The drawn delay array has its own configuration, signoff/delay_array.toml,
-with the results below (CI run of commit 1b235d4). The balance row reads the
-extracted array without mismatch; the sigma of dT from mismatch that the
-stage bench prints beside it, 0.52 and 0.73 ns over two samples of 60 draws
-at tt, is on the schematic ring_stage with the extracted node wiring.
+with the results below (CI run of commit 1b235d4, the same array as in the
+CI run of commit 8ec7bf1).
 
 | Check | Result | Status |
 |---|---|---|
@@ -114,53 +179,15 @@ at tt, is on the schematic ring_stage with the extracted node wiring.
 | balance, largest systematic dT (40 ps at most) | 47.5 ps at tt, 56.9 at ss_cold, 48.7 at ff_hot | pending |
 | fault_layout, a missing Via2 on select line b1 | caught by lvs | met |
 
-Figures in parentheses are printed but not judged. The puf bench also prints
-the SMP to RST delay, the narrowest LAPCLK pulse against the flip-flop's
-minimum pulse width, and the footer's mismatch draw, which is the same at the
-corner and in its golden run for every seed. The power of the puf bench
-leaves out the counter's internal switching, which runs in Icarus; the gates
-bench, with the counter as transistors, includes it. The crossing corners of
-the specification's ranges are in Crossing corners (`make crossings`, commit
-dc5bc46 with uncommitted changes, on the schematic with wire estimates, not
-yet rerun on the extracted array): startup and the gates bench met their rows
-at all four; the launch skew, the free run at ff with wcs passives at 1.32 V
-and the share of both footers at the two ff crossings missed theirs, as at
-the sign-off corners, and stand in `signoff/pending`. The logic's bench
-around the model and the flow's rows are not built yet and stand in
-`signoff/pending`.
-
-The CI run of commit 8ec7bf1 (`.ci/run` on a clean clone with an empty HOME,
-2026-12-25, SIGNOFF OPEN with every failed item on the pending list) ran the
-puf bench one bit a clock: each seed is one transient with a cycle at
-THRESH = 0, which must halt, and then its four challenges in consecutive
-1 us cycles. Its figures replace those of the first table's puf rows.
-
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| function_tt and function: cycles in error, 4 seeds, extracted | 0 | 0 in every seed | 0 in every seed | 0 in every seed | met |
-| accepted challenges of 4, by seed | | 4, 4, 3, 3 | 3, 4, 3, 3 | 4, 3, 2, 3 | printed |
-| flips, mean per seed, extracted | 0.25 | 0 | 0 | 0 | met |
-| power (uW), extracted | 80 | 39.9 to 48.1 | | | met |
-| gates_function: cycles in error, 2 seeds | 0 | 0, 0 | 0, 0 | 0, 0 | met |
-| agreement: largest count error (%), model against transistors | 25 | 26.67, 14.29, 21.43, 33.33 | | | pending |
-| count_bias: mean signed count error (%), project row | -10 to 10 | -12.26 (-10.83, -6.70, -14.34, -17.17) | | | pending |
-| fault_circuit_model caught by uniformity | | caught | | | met |
-
-The model counts one or two laps fewer than the transistors (for example 9
-against 11 and 4 against 6 laps at tt, seed 4). The cause is not found yet.
-
 The model rows come from the model bench, which fits the real-number model at
 its corner and at tt and then runs the records in Verilator (3e6 accepted
 pairs of die and challenge a figure, 1024 challenges a die, threshold 16;
-uniqueness and uniformity over 20 dies at tt). Every figure below is from the
-model, fitted on a stage cut from the extracted array, in `signoff sim` runs
-of the model bench at each corner (two samples each): the ff corners on
-commit 7e31d7f, tt on commit 23dc533 and the ss corners on commit aaf49b0,
-whose model files differ only in how many ngspice decks run at once. The
-CI run of commit 8ec7bf1 printed the same figures at every corner. The two
-values are the two samples. The ring correlation of the draws comes from
-120 Monte Carlo stage draws with the same seeds at tt and at the corner.
-`scripts/model_tables.py` printed both tables from the runs' folders.
+uniqueness and uniformity over 20 dies at tt). The table below gives them with
+the share of a stage's variance that the fitted sensitivities explain and the
+correlation of a ring's dT with tt, in the model and in the 120 Monte Carlo
+stage draws with the same seeds at tt and at the corner. Every figure is from
+the CI run of commit 8ec7bf1, and `scripts/model_tables.py` printed this table
+and the term table from its folders.
 
 | Row | tt | ss_cold | ff_hot | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|
@@ -172,32 +199,25 @@ values are the two samples. The ring correlation of the draws comes from
 | ring dT correlation with tt, model |  | 0.979, 0.971 | 0.917, 0.908 | 0.966, 0.961 | 0.897, 0.890 |
 | ring dT correlation with tt, draws |  | 0.987, 0.987 | 0.959, 0.978 | 0.979, 0.975 | 0.951, 0.974 |
 
-Discard, uniqueness and uniformity meet their rows; the error rate meets its
-row only at tt and stands in `signoff/pending`. At ss_cold_bcs the fit holds
-and the design misses: the switch's threshold carries 19% of a stage's
-variance. At the ff corners the sensitivities explain only 82 to 88% of a
-stage's variance of tf - tr, so the residual, drawn independently at tt and
-at the corner, pulls the model's ring correlation below that of the draws
-(OCPUF design failures, "The linear model at ss_cold"; the cause at ff is
-not found). Those error rates are therefore the model's worst case.
-Even the draws' correlations, 0.951 to 0.987, fall short of the 0.985 that
-1e-4 needs at 25% discard (OCPUF architecture, section 11), so the cell's redesign
-for the worst corner is the next piece of work.
-
-The planted fault fault_circuit_model draws phase_gen's late-release
-capacitor with both sides doubled. Edge B then crosses n4 1.64 ns later at tt
-(the model's launch deck on the files of the CI run of commit b19410f), and
-the fraction of ones falls to 0.351 and 0.396 in the fault's copy, so the
-uniformity row catches it (`signoff run --only faults` on commit f83c9f4
-with the fault's entry added; that run was stopped in its clean rerun of
-every row, so its verdict line was not printed).
+At ss_cold_bcs the fit holds and the design misses: the switch's threshold
+carries 19% of a stage's variance. At the ff corners the sensitivities explain
+only 82 to 88% of a stage's variance of tf - tr, so the residual, drawn
+independently at tt and at the corner, pulls the model's ring correlation
+below that of the draws (the cause is not found), and those error rates are
+the model's worst case. Even the draws' correlations, 0.951 to 0.987, fall
+short of the 0.985 that 1e-4 needs at 25% discard (OCPUF architecture,
+section 11). No threshold meets both limits at ff_hot_wcs with the present
+cell (datasheet, figure 5), so the cell's redesign for the worst corner is
+the next piece of work. The model also counts one or two laps fewer than the
+transistors at tt (9 against 11 and 4 against 6 laps, seed 4), which is the
+miss of the agreement and count_bias rows; its cause is not found yet.
 
 The term table below gives each mismatch term's share of the variance of a
 stage's tf - tr and of a ring's dT (stage / ring) at every corner, sample 1
-of the same runs (every run writes term_table.txt in its folder). The
-footer's threshold dominates, and its share of dT is the larger because a
-footer enters its own stage's fall and the next stage's rise. Terms under
-0.1% in both columns at every corner are left out.
+(every model run writes term_table.txt in its folder). The footer's threshold
+dominates, and its share of dT is the larger because a footer enters its own
+stage's fall and the next stage's rise. Terms under 0.1% in both columns at
+every corner are left out.
 
 | Role | Term | tt | ss_cold | ff_hot | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|---|
@@ -219,7 +239,34 @@ footer enters its own stage's fall and the next stage's rise. Terms under
 | previous footer | l | 0.002 / in footer | 0.004 / in footer | 0.000 / in footer | 0.003 / in footer | 0.000 / in footer |
 | residual |  | 0.032 / 0.022 | 0.021 / 0.012 | 0.118 / 0.117 | 0.032 / 0.020 | 0.147 / 0.157 |
 
-## 4 CPU time
+The crossing corners of the specification's ranges are in doc/crossings.rst
+(`make crossings`, commit b871c32, on the extracted array). Startup and the
+gates bench met their rows at both crossings; the launch skew and the share of
+both footers at ff, 125 C and 1.08 V missed theirs, as at the sign-off
+corners, and stand in `signoff/pending`.
+
+`signoff run --release` was tried once, on a clean clone of commit a46ab7f
+(before the logic bench around the model and the flow were built) with the
+lock beside it, after `make netlist model layout lvs-netlist`. A release
+admits no open item, so each pending row fails there. Both configurations
+ended SIGNOFF FAIL, with the failed items below. The faults passed (2 of 2
+in ocpuf, 1 of 1 in delay_array), as did the lock, DRC, LVS and extraction.
+
+| Configuration | Failed at release | Cause |
+|---|---|---|
+| delay_array | balance, 56.9 ps at ss_cold | pending row, measured and unmet |
+| ocpuf | ber, 0.102 at ff_hot_wcs | pending row, measured and unmet |
+| ocpuf | agreement, 33.33% at tt, and count_bias, -12.26% | pending rows, measured and unmet |
+| ocpuf | launch_skew, 0.362 ns at tt | pending row, measured and unmet |
+| ocpuf | nominal_no_collapse, 1 at ff_hot_wcs | pending row, measured and unmet |
+| ocpuf | footer_share_both, 0.774 at ff_hot | pending row, measured and unmet |
+| ocpuf | logic_bench, setup_slack, hold_slack, route | not built at that commit; met since (table above) |
+
+The same rows but the logic and flow ones stand in `signoff/pending` now, so a
+release stays blocked until they are met or recorded by the specification's
+owner as out of reach.
+
+## 6 CPU time
 
 The last CI run, of commit 8ec7bf1 on 8 cores, printed the following lines.
 
@@ -270,12 +317,14 @@ The levers and the trials that were not taken are in OCPUF design failures,
 on their own as the machine's speed went, so the aim of 150 cannot be kept
 with the locked rows, and the ceiling of 200 only on a fast day.
 
-## 5 Use
+## 7 Use
 
 The project needs the `signoff` command, which is the project's sign-off: only
 a run whose last line is `SIGNOFF PASS` is signed off. It also needs ngspice,
-Yosys, Icarus Verilog, Verilator, Python 3 with NumPy and pytest, and the IHP SG13G2 PDK
-under `$PDK_ROOT` (default `/opt/pdk`).
+Yosys, Icarus Verilog, Verilator, OpenROAD with the OpenROAD flow scripts under
+`$FLOW_HOME`, Python 3 with NumPy and pytest (and matplotlib for the figures),
+KLayout's Python module (`$PYTHON_EXE`) and the IHP SG13G2 PDK under
+`$PDK_ROOT` (default `/opt/pdk`).
 
 The whole macro at the typical corner, from a new clone (4 mismatch seeds,
 each one ngspice transient that runs a cycle at THRESH = 0, which must halt,
@@ -284,52 +333,58 @@ the counter co-simulated in Icarus). At tt the bench also fits the model in
 its own folder and prints the model's collapse count against the
 transistors' (count_error_pct, count_bias_pct):
 
-    make netlist layout model && signoff sim signoff/ocpuf.toml puf --corner tt
+    make synth netlist layout model && signoff sim signoff/ocpuf.toml puf --corner tt
 
 The macro's configuration gives delay_array its drawn layout, so the benches
 that list it run on the netlist that signoff extracts from
-build/layout/delay_array.gds, which `make layout` writes. The delay array's own
-configuration also needs its LVS netlist:
+build/layout/delay_array.gds, which `make layout` writes. The delay array's
+own configuration also needs its LVS netlist:
 
     make layout lvs-netlist && signoff run signoff/delay_array.toml
 
-The model's records, built with Verilator into build/model/ocpuf_records,
-and the model bench at one corner (the fit at the corner and at tt, then 3e6
-accepted pairs of die and challenge):
+The model bench at one corner (the fit at the corner and at tt, then 3e6
+accepted pairs of die and challenge in build/model/ocpuf_records):
 
     make model layout && signoff sim signoff/ocpuf.toml model --corner ss_cold_bcs
 
-The tests (measurement code, netlist converter, logic testbench on the RTL and
-the gates, the model's fit and records):
+The logic: its Icarus testbenches on the RTL and the gates, and the kit's
+stock OpenROAD flow (about 90 s). The flow's own LVS step fails as installed
+and is left out. The flow bench runs the whole flow in its own folder:
+
+    make logic-test
+    make flow && signoff sim signoff/ocpuf.toml logic flow --corner tt
+
+The tests (measurement code, logic testbenches, the model's fit and records,
+the figure script's readers):
 
     make test
 
-The delay array and its tiles, drawn on the kit's PCells with KLayout's
-Python module (`$PYTHON_EXE`), into build/layout/, and the array's picture in
-doc/figures/:
+The datasheet's figures, from a sign-off run's folders and the period sweep
+at tt (nine ring runs, about 10 minutes on 2 cores):
 
-    make layout layout-figure
+    make period-sweep && make figures RUNS=build/signoff/ocpuf/spec
 
 `.ci/run` installs what it needs, runs the tests and then `signoff run` on each
 configuration in `signoff/`, and prints its wall and CPU minutes and the
-Newton iterations of all its ngspice runs. The crossing
-runs, outside CI, are made by `make crossings` and written to the document
-Crossing corners in doc/. `make model-check`, also outside CI, runs the puf
-bench with the model's agreement at ss_cold, ff_hot and the two supply
-crossings and gathers the count figures in build/model_check/summary.txt.
+Newton iterations of all its ngspice runs. Outside CI, `make crossings` runs
+each block's shortest bench at the crossing corners and writes
+doc/crossings.rst, and `make model-check` runs the puf bench with the model's
+agreement at ss_cold, ff_hot and the two supply crossings and gathers the
+count figures in build/model_check/summary.txt.
 
-## 6 Layout of the project
+## 8 Layout of the project
 
 | Path | Contents |
 |---|---|
 | spice/ | One block a file; delay_cell to ocpuf |
-| layout/ | The delay array (48.00 x 134.72 um) with its dummy rows, its ring-stage tile and the leaf tiles, and their shared kit set-up |
+| layout/ | The delay array with its dummy rows, its ring-stage tile and the leaf tiles, and their shared kit set-up |
 | rtl/ | lap_counter.sv, and ocpuf_model.sv, the macro's real-number model |
 | model/ | The model's fit (decks and equations) and the Verilator driver of its records |
-| benches/ | startup deck; ring (also free_run), puf (also nominal and gates), stage, model, logic and the delay array's balance command benches; the ring circuit, the typical header and the ngspice run that they share |
-| measure/ | Measurement code that turns waveforms into figures |
-| scripts/ | Synthesis script, gate-netlist to SPICE converter, figure generator, crossing runs |
+| flow/ | ORFS configuration, constraints, corner-slack report and run script of the lap counter |
+| benches/ | startup deck; ring (also free_run), puf (also nominal and gates), stage, model, logic, flow and the delay array's balance command benches; the ring circuit, the typical header and the ngspice run that they share |
+| measure/ | Measurement code that turns waveforms and reports into figures |
+| scripts/ | Synthesis script, gate-netlist to SPICE converter, datasheet figures, layout picture, model tables, crossing runs |
 | crossings/ | Configuration of the crossing corners, outside CI |
-| signoff/ | Configuration, locked limits and the pending list |
-| tests/ | pytest tests, Icarus testbench, cases |
-| doc/ | Datasheet, design review, design failures, figures |
+| signoff/ | Configurations, locked limits and the pending list |
+| tests/ | pytest tests, Icarus testbenches, planted faults, cases |
+| doc/ | Datasheet, design review, design failures, crossing corners, figures |
