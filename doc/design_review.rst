@@ -96,8 +96,9 @@ The following table lists the faults of the first review.
      - The capture can tear a running count, and SMP races the clear.
      - Moderate
      - Gray counter; the clear comes one starved fall after SMP.
-     - smp_to_rst_ns printed by the puf bench at every corner; hold_slack
-       row waits for the flow.
+     - smp_to_rst_ns printed by the puf bench at every corner; the flow
+       bench's hold_slack row, and the logic bench's LAPCLK edges within
+       0.3 ns of SMP.
    * - R9
      - The errors figure checks the macro against itself.
      - Moderate
