@@ -338,7 +338,9 @@ lowest.
 -----------------------------
 
 The results at all five corners are given below, from the CI run of commit
-8ec7bf1 (`.ci/run` on a clean clone, 2026-12-25). Extracted figures are from
+8ec7bf1 (`.ci/run` on a clean clone, 2026-12-25). The CI run of commit
+75e498d, with the lap counter that captures HALT at SMP, printed the same
+figures to the precision shown. Extracted figures are from
 the whole macro in ngspice with the delay array as the netlist extracted
 from its layout and every other block schematic. A seed is one sample of the
 kit's mismatch libraries. Where two or four values are given they are the

@@ -99,7 +99,10 @@ Each view of the macro and the file that holds it are listed below.
 
 Every figure of the table below is from the CI run of commit 8ec7bf1
 (`.ci/run` on a clean clone with an empty HOME, 2026-12-25), whose sign-off
-ended SIGNOFF OPEN with every failed item on the pending list. It is the
+ended SIGNOFF OPEN with every failed item on the pending list. The CI run of
+commit 75e498d, with the lap counter that captures HALT at SMP, printed the
+same figures to the precision shown (the power at tt moved by 0.02 uW at
+most) and also ended SIGNOFF OPEN. It is the
 results table of the datasheet. Extracted figures are whole-macro runs with
 the delay array as the netlist that signoff extracts from its layout and
 every other block schematic (signoff's own table labels them schematic,
@@ -268,12 +271,21 @@ owner as out of reach.
 
 ## 6 CPU time
 
-The last CI run, of commit 8ec7bf1 on 8 cores, printed the following lines.
+The last CI run, of commit 75e498d on 8 cores (with the logic bench, the
+flow bench and three planted faults in ocpuf), printed the following lines.
 
-    ci_minutes = 81
-    ci_cpu_minutes = 526
-    ci_newton_iterations = 4581488
+    ci_minutes = 60
+    ci_cpu_minutes = 394
+    ci_newton_iterations = 4834654
     ci_logs_without_iterations = 0
+
+That is at the plan's wall-time budget of 60 minutes and twice its aim of
+30; the item stands in `signoff/pending`. The CI run of commit 133d64a, in
+which seed 1 at tt stopped on the time step and was retried at every
+tolerance, took 95 minutes, 539 CPU minutes and 5,611,180 Newton iterations.
+The CI run of commit 8ec7bf1, below, took 81 minutes and 526 CPU minutes
+with 4,581,488 Newton iterations; the machine ran faster on the later run,
+since the Newton iterations moved far less than the CPU time.
 
 That is over the plan's wall-time budget of 60 minutes and its CPU aim; the
 item stands in `signoff/pending`. By bench, from the benches' own CPU
