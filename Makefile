@@ -6,8 +6,6 @@ PDK_ROOT ?= /opt/pdk
 PDK      := ihp-sg13g2
 
 YOSYS    ?= yosys
-IVERILOG ?= iverilog
-VVP      ?= vvp
 NGSPICE  ?= ngspice
 PYTHON   ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
@@ -17,13 +15,9 @@ BUILD    ?= build/logic
 STDCELL     := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell
 LIBERTY     := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELL_SPICE  := $(STDCELL)/spice/sg13g2_stdcell.spice
-CELL_MODELS := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
 SPICEINIT   := $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit
 
 RTL         := rtl/lap_counter.sv
-TESTBENCH   := tests/logic/lap_counter_tb.sv
-MODEL_TB    := tests/logic/lap_counter_model_tb.sv
-MODEL_RTL   := rtl/ocpuf_model.sv
 CHECK_DECK  := tests/logic/lap_counter_check.sp
 GATES       := $(BUILD)/lap_counter.v
 NETLIST     := $(BUILD)/lap_counter.sp
@@ -95,31 +89,14 @@ logic-check: $(NETLIST)
 # Icarus testbench, on the RTL and on the synthesised gates
 # ----------------------------------------------------------------------------
 
-# Icarus prints "sorry" notes on the specify blocks of the kit models, so the
-# gate-level compile log is shown only when the compile fails. The model
-# testbench reads its parameter files from the project's root.
+# The logic bench runs both testbenches on the RTL and on the gates, and
+# prints the failures and unknown outputs summed over the four runs.
 logic-test: $(GATES)
 	mkdir -p $(SIM_RUN)
-	$(IVERILOG) -g2012 -Wall -Wno-timescale -o $(SIM_RUN)/rtl.vvp $(TESTBENCH) $(RTL)
-	$(VVP) -n $(SIM_RUN)/rtl.vvp > $(SIM_RUN)/rtl.log; cat $(SIM_RUN)/rtl.log
-	@grep -qx 'failures = 0' $(SIM_RUN)/rtl.log && grep -qx 'unknown_outputs = 0' $(SIM_RUN)/rtl.log \
-	  || { echo "logic-test: RTL testbench failed"; exit 1; }
-	$(IVERILOG) -g2012 -Wno-timescale -DGATE_LEVEL -o $(SIM_RUN)/gate.vvp \
-	  $(TESTBENCH) $(GATES) $(CELL_MODELS) > $(SIM_RUN)/gate_compile.log 2>&1 \
-	  || { cat $(SIM_RUN)/gate_compile.log; exit 1; }
-	$(VVP) -n $(SIM_RUN)/gate.vvp > $(SIM_RUN)/gate.log; cat $(SIM_RUN)/gate.log
-	@grep -qx 'failures = 0' $(SIM_RUN)/gate.log && grep -qx 'unknown_outputs = 0' $(SIM_RUN)/gate.log \
-	  || { echo "logic-test: gate-level testbench failed"; exit 1; }
-	$(IVERILOG) -g2012 -Wall -Wno-timescale -o $(SIM_RUN)/model_rtl.vvp $(MODEL_TB) $(RTL) $(MODEL_RTL)
-	$(VVP) -n $(SIM_RUN)/model_rtl.vvp > $(SIM_RUN)/model_rtl.log; tail -n 4 $(SIM_RUN)/model_rtl.log
-	@grep -qx 'failures = 0' $(SIM_RUN)/model_rtl.log \
-	  || { grep '^FAIL' $(SIM_RUN)/model_rtl.log; echo "logic-test: RTL model testbench failed"; exit 1; }
-	$(IVERILOG) -g2012 -Wno-timescale -DGATE_LEVEL -o $(SIM_RUN)/model_gate.vvp \
-	  $(MODEL_TB) $(GATES) $(CELL_MODELS) $(MODEL_RTL) > $(SIM_RUN)/model_gate_compile.log 2>&1 \
-	  || { cat $(SIM_RUN)/model_gate_compile.log; exit 1; }
-	$(VVP) -n $(SIM_RUN)/model_gate.vvp > $(SIM_RUN)/model_gate.log; tail -n 4 $(SIM_RUN)/model_gate.log
-	@grep -qx 'failures = 0' $(SIM_RUN)/model_gate.log \
-	  || { grep '^FAIL' $(SIM_RUN)/model_gate.log; echo "logic-test: gate-level model testbench failed"; exit 1; }
+	SIGNOFF_DIR=$(SIM_RUN) $(PYTHON) benches/logic.py > $(SIM_RUN)/figures.txt
+	@cat $(SIM_RUN)/figures.txt
+	@grep -qx 'failures = 0' $(SIM_RUN)/figures.txt && grep -qx 'unknown_outputs = 0' $(SIM_RUN)/figures.txt \
+	  || { echo "logic-test: the logic bench failed, see the logs in $(SIM_RUN)"; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Layout
