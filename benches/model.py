@@ -57,8 +57,9 @@ def run_branches(jobs):
 
 def check(nominal, draws):
     """The linear model against one corner's draws."""
-    per_chain = decks.DRAW_LENGTH - 2
-    gaps = fit.draw_gaps(per_chain, decks.DRAW_CHAINS, draws["widths"])
+    per_chain = decks.DRAW_LENGTH - decks.DRAW_FIRST
+    gaps = fit.draw_gaps(per_chain, decks.DRAW_CHAINS, draws["widths"],
+                         decks.DRAW_FIRST - 1)
     return fit.model_check({"fall": draws["fall"], "rise": draws["rise"]}, gaps,
                            draws["terms"], nominal.sens, nominal.grid, nominal.tables)
 

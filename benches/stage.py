@@ -28,6 +28,12 @@ LEVELS  = ["spice/tap_buffer.sp"]
 # 4.1 fF a node there, is left out.
 NODE_WIRE = 19.2e-15
 
+# The chains switch in step, 48 footers at each position against 8 or 16 in
+# the ring, and their kick through the footers' gate-drain capacitance moves
+# VBN on the bias's own 1.9 pF by a drift common to every chain at a position
+# (OCPUF design failures, "The draws' shared bias"). The bench holds VBN.
+HOLD    = 1e-9
+
 # Input pulse, launched from the operating point
 T_RISE  = 3e-9
 WIDTH   = 12e-9
@@ -99,6 +105,7 @@ def deck(header, netlist, vdd):
         "vlow low  0 0",
         f"vin  in_pin 0 {pulse}",
         "xbias en vbn vdda 0 ctat_bias",
+        f"chold vbn 0 {HOLD:.3g}",
     ]
 
     # Chains

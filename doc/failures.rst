@@ -636,3 +636,34 @@ bench, at tt and in the golden run of ff_hot, and so did signoff sim of the
 puf bench at tt on commit 982e484. The benches went back to the synthesised
 gates and their loads, converted by scripts/netlist_to_spice.py, and the flow
 and its bench stand apart from them. The cause of the stop is not found.
+
+32 The draws' shared bias
+=========================
+
+At the ff corners the linear model explained only 0.74 to 0.85 of the
+variance of the draws' tf, and the rest went into the records as a residual
+drawn independently at tt and at the corner (62 ps of tf at ff_hot_wcs,
+15.7% of a ring's dT, in the CI run of commit 8ec7bf1). A least-squares fit of
+tf at ff_hot_wcs on all 40 printed terms of those draws left 17% of the
+variance; with the chain position added it left 0.5%. The leftover was a
+pattern over the positions, the same in every chain (its means over chains 0
+to 5 and 6 to 11 correlate at 0.82 and 0.96 in the two samples), of up to 80
+ps, positive for the early edges and negative for those 13 to 20 ns after the
+source.
+
+Cause: the twelve chains of the draws run in step, so at each position 96
+footers switch at once, against 8 or 16 in the ring, and their kick through
+the footers' gate-drain capacitance moved VBN on the bias's own 1.9 pF. A
+rerun of that draws deck with VBN saved showed it at 0.3368 V before the
+pulse and up to 0.3437 V after it, 7 mV at 23 ns/V of tf. With 1 nF on VBN in
+the same deck the fit on the terms left 2.8% of tf's variance, with only the
+first measured stage still off its chain's pattern (-42 ps, its input being
+the output of the stage that the source drives). The stage bench's six
+chains share their bias the same way.
+
+Fix: the draws and the stage bench hold VBN with 1 nF, and the draws measure
+from the third stage of a chain of thirteen (ten stages as before). In
+signoff sim of the model bench at ff_hot_wcs on the fix, the residual of tf
+fell to 14.1 and 14.8 ps, its share of a ring's dT to 1.1%, the model's
+correlation of a ring's dT with tt went from 0.897 to 0.979 (the draws'
+0.991), and the error rate from 9.8e-2 and 1.0e-1 to 2.0e-2 and 2.5e-2.

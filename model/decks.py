@@ -641,16 +641,23 @@ def noise_run(setup, temp):
 # ----------------------------------------------------------------------------
 
 DRAW_CHAINS  = 12
-DRAW_LENGTH  = 12       # drive, ten measured, load
+DRAW_LENGTH  = 13       # drive, settle, ten measured, load
+DRAW_FIRST   = 3        # first measured stage, whose input slope is a ring node's
 DRAW_WIDTH   = 10e-9    # a 7 ns pulse died in one chain of seed 1 at tt
 DRAW_STEP    = 250e-12  # 5 ps rms on tf - tr against steps of 100 ps
 DRAW_OPTIONS = "method=gear klu"
+# The chains switch in step, 96 footers at each position against 8 or 16 in
+# the ring, and their kick through the footers' gate-drain capacitance moved
+# VBN by 7 mV at ff_hot_wcs on the bias's own 1.9 pF. That drift came out as
+# a residual of 30 to 80 ps common to every chain at a position (OCPUF design
+# failures, "The draws' shared bias"), so the bench holds VBN for the draws.
+DRAW_HOLD    = 1e-9
 
 
 def draw_stages():
     """(chain, stage) of every measured stage."""
     return [(f"m{chain}", stage) for chain in range(DRAW_CHAINS)
-            for stage in range(2, DRAW_LENGTH)]
+            for stage in range(DRAW_FIRST, DRAW_LENGTH)]
 
 
 def draw_probes(stage):
@@ -671,7 +678,7 @@ def draw_deck(setup, per_stage):
     lines = head(f"Ring stages with mismatch, {DRAW_CHAINS} chains of {DRAW_LENGTH}", setup)
     for chain in chains:
         lines += chain_lines(chain, DRAW_LENGTH, setup.vdd, DRAW_WIDTH)
-    lines.append("")
+    lines += [f"chold vbn 0 {DRAW_HOLD:.3g}", ""]
     for chain in chains:
         lines += chain_nodesets(setup.template, chain, DRAW_LENGTH)
     lines += ["", *control([node(chain, index) for chain in chains

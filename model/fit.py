@@ -241,16 +241,17 @@ def predicted(sens, terms, direction):
                for role in ROLES for term in TERMS)
 
 
-def draw_gaps(count_per_chain, chains, widths):
+def draw_gaps(count_per_chain, chains, widths, first_input=1):
     """Gap of each draw's fall and rise: the input pulse width for the
     trailing edge, inf for the leading one. Chain inputs start low, so a
     stage with an odd input node sees a low pulse, whose trailing edge is a
-    rise at the input and a fall at the output."""
+    rise at the input and a fall at the output. first_input is the input
+    node of each chain's first measured stage."""
     falls, rises = [], []
     for chain in range(chains):
         for position in range(count_per_chain):
             width = widths[chain * count_per_chain + position]
-            input_node = position + 1
+            input_node = position + first_input
             if input_node % 2:
                 falls.append(width)
                 rises.append(np.inf)

@@ -440,3 +440,30 @@ def test_cut_stage_fails_on_a_schematic_array():
     missing = ARRAY.replace("X4 xs1_o0 n0 vdda", "X4 xs1_o0 n0 vssa")
     with pytest.raises(decks.SimulationError, match="no pmos"):
         decks.extracted_stage(missing, stage=1)
+
+
+# ----------------------------------------------------------------------------
+# Draws
+# ----------------------------------------------------------------------------
+
+def test_draw_gaps_put_the_trailing_fall_on_odd_input_nodes():
+    widths = np.array([1e-9, 2e-9, 3e-9, 4e-9])
+    gaps = fit.draw_gaps(2, 2, widths, first_input=2)
+    # input nodes 2, 3 in each chain: the rise trails on node 2, the fall on 3
+    assert np.array_equal(gaps["fall"], [np.inf, 2e-9, np.inf, 4e-9])
+    assert np.array_equal(gaps["rise"], [1e-9, np.inf, 3e-9, np.inf])
+
+
+def test_draw_gaps_count_from_the_first_measured_stage():
+    widths = np.ones(decks.DRAW_CHAINS * (decks.DRAW_LENGTH - decks.DRAW_FIRST)) * 1e-9
+    gaps = fit.draw_gaps(decks.DRAW_LENGTH - decks.DRAW_FIRST, decks.DRAW_CHAINS, widths,
+                         decks.DRAW_FIRST - 1)
+    stages = decks.draw_stages()
+    assert len(stages) == len(widths)
+    for (_, stage), fall in zip(stages, gaps["fall"]):
+        assert np.isfinite(fall) == bool((stage - 1) % 2)
+
+
+def test_draws_start_after_a_settling_stage():
+    assert min(stage for _, stage in decks.draw_stages()) == 3
+    assert len(decks.draw_stages()) == decks.DRAW_CHAINS * 10
