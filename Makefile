@@ -150,6 +150,13 @@ MODEL_CHECK_CORNERS ?= ss_cold ff_hot ss_cold_high ff_hot_low
 MODEL_CHECK_JOBS    ?= 2
 MODEL_CHECK_RUN     := build/model_check
 
+.PHONY: model-whatif
+
+# Error rate with the model's terms scaled, on one model bench run folder
+model-whatif: model
+	test -n "$(RUN)" || { echo "make model-whatif RUN=<model run folder>"; exit 1; }
+	$(PYTHON) scripts/model_whatif.py $(RUN) --thresh 16 12 10 8
+
 .PHONY: model-check
 
 model-check: model $(NETLIST) layout

@@ -664,6 +664,54 @@ chains share their bias the same way.
 Fix: the draws and the stage bench hold VBN with 1 nF, and the draws measure
 from the third stage of a chain of thirteen (ten stages as before). In
 signoff sim of the model bench at ff_hot_wcs on the fix, the residual of tf
-fell to 14.1 and 14.8 ps, its share of a ring's dT to 1.1%, the model's
-correlation of a ring's dT with tt went from 0.897 to 0.979 (the draws'
-0.991), and the error rate from 9.8e-2 and 1.0e-1 to 2.0e-2 and 2.5e-2.
+there fell to 14.1 and 16.8 ps in the two samples, its share of a ring's dT
+to 1.1 and 1.5%, the model's correlation of a ring's dT with tt went from
+0.897 and 0.890 to 0.979 and 0.974 (the draws' 0.991 and 0.994), and the
+error rate from 9.8e-2 and 1.0e-1 to 2.0e-2 and 2.5e-2.
+
+33 The error rate after the bench's correction
+===============================================
+
+With VBN held in the draws the model's error rate still misses at the
+passive crossings and the ff corners: 9.8e-4 and 1.9e-3 at ss_cold_bcs
+(32% discard) and 2.0e-2 and 2.5e-2 at ff_hot_wcs (14%), in signoff sim of
+the model bench on commit 305f3ec. The records were run again on sample 1 of
+those runs with one group of terms scaled at a time (scripts/model_whatif.py,
+3e5 accepted pairs a case), which reads as the same cell with that device
+drawn larger or smaller. The table gives the error rate.
+
+========================  ===========  ==========
+Case                      ss_cold_bcs  ff_hot_wcs
+========================  ===========  ==========
+as fitted                 1.0e-3       2.0e-2
+switch sigma x0.5         2.9e-4       1.9e-2
+PMOS sigmas x0.5          9.9e-4       1.2e-2
+no residual               8.1e-5       9.4e-3
+footer and switch only    1.6e-5       2.0e-4
+footer and PMOS only      1.0e-5       6.2e-3
+footer and residual only  5.9e-5       7.0e-3
+footer only               1.0e-5       1.6e-5
+THRESH 12, as fitted      6.5e-5       5.4e-3
+THRESH 8, as fitted       1.0e-5       1.2e-4
+========================  ===========  ==========
+
+Cause: two terms of under 10% of a ring's variance set the rate. At
+ss_cold_bcs it is the residual, 1.7% of a ring's dT but drawn independently
+at tt and at the corner, and then the switch. A fit of the draws' tf on their
+printed terms gains from the previous stage's gate tree (adjusted R2 from
+0.974 to 0.981 with its leaf gates and to 0.985 with its root gates, against
+no gain at tt or ff_hot_wcs), so part of that residual is the previous node's
+rise through a tree that conducts poorly at mid-rail when cold, which the
+model does not carry as a term. At ff_hot_wcs the PMOS's threshold and length
+and the residual each cost about as much, and the threshold sits low: the
+model accepts 86% of challenges there against 68% at ss_cold_bcs. By the
+launch widths of OCPUF architecture, section 1, the narrower pulse starts at
+(3tf + 5tr)/2 and dies near tf, so its margin follows tr, which is 0.58 ns
+at ff_hot_wcs and 2.12 ns at ss_cold_bcs (tf 2.42 and 2.59 ns), while the
+sigma of dT follows tf. No threshold, and so no footer area alone, places
+the discard between 30 and 45% at both corners.
+
+Fix: open. The levers are the switch's area, the tree's conduction at
+mid-rail when cold, the PMOS's area and a launch margin that follows tf
+rather than tr, each against the node load of eight cells a node. The
+row stays pending (signoff/pending, ber).
