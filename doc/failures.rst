@@ -715,3 +715,41 @@ Fix: open. The levers are the switch's area, the tree's conduction at
 mid-rail when cold, the PMOS's area and a launch margin that follows tf
 rather than tr, each against the node load of eight cells a node. The
 row stays pending (signoff/pending, ber).
+
+34 The switch at ss_cold_bcs
+============================
+
+In the stage bench at ss_cold_bcs the own footer explains 0.40 and 0.62 of a
+stage's variance of tf - tr and both footers 0.58 and 0.78, with the switch
+taking 0.30 and 0.10 beyond them (VBN held, commit 305f3ec). Three sizings of
+the switch were run on the schematic from that commit, each with the stage
+bench at tt, ss_cold_bcs and ff_hot_wcs and the ring bench at ss_cold and
+1.08 V (`signoff sim ... --schematic`). The PMOS stayed at 0.7/0.13 um. The
+schematic ring lacks the drawn wiring, so its period is scaled to the 22.46
+ns of the extracted array by the ratio to the unchanged cell (14.32 ns). The
+table gives both samples.
+
+=========================  ==============  ==============  ==============  ==============
+Figure                     0.5/0.13 um     1. 1.0/0.13 um  2. 0.7/0.18 um  3. as 2, bias
+                                                                           x1.2
+=========================  ==============  ==============  ==============  ==============
+footer_share_both, tt      0.840, 0.878    0.873, 0.887    0.881, 0.893    0.856, 0.883
+footer_share_both, bcs     0.583, 0.781    0.734, 0.841    0.742, 0.845    0.598, 0.777
+switch_share, bcs          0.302, 0.100    0.163, 0.044    0.157, 0.045    0.256, 0.082
+skew_correlation, bcs      0.891, 0.949    0.933, 0.960    0.937, 0.968    0.907, 0.955
+skew_correlation, wcs      0.932, 0.960    0.905, 0.952    0.908, 0.951    0.906, 0.947
+period at ss_cold (ns)     22.46           28.3            25.7            23.3
+=========================  ==============  ==============  ==============  ==============
+
+Cause: the switch's effect on tf - tr stays at 4.5 to 5.4 ps per mV of its
+threshold at ss_cold_bcs in every sizing, because it follows the slope of the
+input's rise, while the footer's grows with the node load (21 to 25 ps per
+mV in the second sizing) and falls with the bias current (18 ps per mV in
+the third). The first two gain only by slowing the ring, past the period's
+25 ns, and with the bias raised by two mirror units (twelve in place of ten
+in ctat_bias) to bring the period back, the share returns to that of the
+unchanged cell.
+
+Fix: none of the three is drawn, and the cell keeps its 0.5/0.13 um switch.
+The lever left at this corner is a faster rise of the cell's input, which is
+the previous stage's PMOS driving the node through its gate tree.
