@@ -262,8 +262,8 @@ are given beside each device in spice/.
      - Inverter (PMOS 0.7/0.13 um, NMOS 0.5/0.13 um) above an NMOS footer
        of 2.4/0.2 um in two fingers, fed by the bias's ten-unit mirror
    * - tg_mux8
-     - Three levels of transmission gates (0.5/0.13 um each device), 14 in
-       all, every path three gates
+     - Three levels of transmission gates (NMOS 0.5/0.13 um, PMOS 1.5/0.13
+       um), 14 in all, every path three gates
    * - select_driver
      - Inverters and two NAND gates that gate the leaf level with EV
    * - ring_stage, delay_array

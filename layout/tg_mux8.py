@@ -29,26 +29,37 @@ TRACK  = 0.24
 # An NMOS and a PMOS are stacked in one column, joined by the a and b strips.
 # Heights are given in the frame of the lower row (VSSA at 0, VDDA at ROW),
 # and the leaf row is its mirror image. Offsets u run from a towards b.
-DEVICE   = {"w": "0.5u", "l": "0.13u", "ng": "1"}
+# The PMOS grows downwards from a fixed top edge, so the tracks level with
+# the devices keep their places whatever its width.
+NMOS_W   = 0.5
+PMOS_W   = 1.5
+NMOS     = {"w": f"{NMOS_W}u", "l": "0.13u", "ng": "1"}
+PMOS     = {"w": f"{PMOS_W}u", "l": "0.13u", "ng": "1"}
 NMOS_Y   = 0.45
-PMOS_Y   = 4.09
-ACTIVE_H = 0.50
+PMOS_TOP = 4.59
+PMOS_Y   = PMOS_TOP - PMOS_W
 SOURCE_U = 0.15
 DRAIN_U  = 0.51
 GATE_U   = 0.19
 STRIP_W  = 0.16
 GN_U     = 0.97
 GP_U     = 1.41
-GN_Y     = 1.20
-GP_Y     = 3.84
+GATE_GAP = 0.25         # active edge to the centre of its gate contact
+GN_Y     = NMOS_Y + NMOS_W + GATE_GAP
+GP_Y     = PMOS_Y - GATE_GAP
 STUB_W   = 0.26
 POLY_PAD = 0.30
 CUT      = 0.16
 VIA      = 0.19
 VIA_PAD  = (0.22, 0.29)
 
-LEAF_VIA_Y = NMOS_Y + ACTIVE_H / 2
-TREE_VIA_Y = PMOS_Y + ACTIVE_H / 2
+LEAF_VIA_Y = NMOS_Y + NMOS_W / 2
+TREE_VIA_Y = PMOS_TOP - 0.25
+
+# The well starts halfway up the row, or lower where the PMOS needs its
+# enclosure of 0.31 um (NW.c), with 0.09 um to spare; the NMOS keeps its
+# 0.31 um to the well (NW.d).
+WELL_Y = min(ROW / 2, PMOS_Y - 0.40)
 
 # Metal2 track heights in the row frame. The select tracks are 0.72 apart, so
 # that their 0.48 um pins at the right edge keep the Metal2 spacing. The tree
@@ -138,12 +149,12 @@ class Gate:
 
     def draw(self, span_n, span_p):
         tile = self.tile
-        tile.place(tile.pcell("nmos", **DEVICE), self.trans(NMOS_Y))
-        tile.place(tile.pcell("pmos", **DEVICE), self.trans(PMOS_Y))
+        tile.place(tile.pcell("nmos", **NMOS), self.trans(NMOS_Y))
+        tile.place(tile.pcell("pmos", **PMOS), self.trans(PMOS_Y))
 
         # a and b strips
         for u in (0, DRAIN_U):
-            self.rect(METAL1, u - STRIP_W / 2, NMOS_Y, u + STRIP_W / 2, PMOS_Y + ACTIVE_H)
+            self.rect(METAL1, u - STRIP_W / 2, NMOS_Y, u + STRIP_W / 2, PMOS_TOP)
 
         # Gate contacts beside b
         # The strips are too close for a contact between them, so each gate
@@ -154,9 +165,10 @@ class Gate:
         for u, y, span in ((GN_U, GN_Y, span_n), (GP_U, GP_Y, span_p)):
             self.rect(POLY, GATE_U, y - p, u + p, y + p)
             self.rect(CONT, u - c, y - c, u + c, y + c)
-            far = max(span, key=lambda t: abs(t - y))
-            end = far + (VIA / 2 + 0.05) * (1 if far > y else -1)
-            self.rect(METAL1, u - s, y - s if far > y else y + s, u + s, end)
+            reach = VIA / 2 + 0.05
+            low = min(min(span) - reach, y - s)
+            high = max(max(span) + reach, y + s)
+            self.rect(METAL1, u - s, low, u + s, high)
 
     def via(self, u, y):
         self.tile.via(self.px(u), self.py(y))
@@ -169,7 +181,7 @@ def draw(layout):
     # Rails and well
     for y, name in ((0, "VSSA"), (ROW, "VDDA"), (HEIGHT, "VSSA")):
         tile.pin(name, WIDTH / 2, y, METAL1, M1_PIN, M1_TEXT, WIDTH, RAIL)
-    tile.box(NWELL, 0, ROW / 2, WIDTH, ROW + ROW / 2)
+    tile.box(NWELL, 0, WELL_Y, WIDTH, 2 * ROW - WELL_Y)
 
     # Gates
     placed = {}

@@ -27,6 +27,6 @@ xr1 m1 out b2 b2n vdda vssa tgate
 .ends tg_mux8
 
 .subckt tgate a b gn gp vdda vssa
-xn a gn b vssa sg13_lv_nmos w=0.5u l=0.13u   $ equal to the PMOS, so rise and fall see the same path
-xp a gp b vdda sg13_lv_pmos w=0.5u l=0.13u
+xn a gn b vssa sg13_lv_nmos w=0.5u l=0.13u   $ the fall is set by the footer
+xp a gp b vdda sg13_lv_pmos w=1.5u l=0.13u   $ three times the NMOS, for the rise at mid-rail when cold
 .ends tgate
