@@ -45,7 +45,7 @@ def branch(folder, header_text, netlist, vdd, corner, temp, positions):
     mismatch.write_text(header_text)
     setup = dataclasses.replace(nominal.setup, header=mismatch)
     tf, tr, widths, terms, run = decks.draw_runs(setup, (nominal.tf + nominal.tr) / 2,
-                                                 "draws")
+                                                 nominal.tf, "draws")
     nominal.add("draws", run)
     return nominal, {"fall": tf, "rise": tr, "widths": widths, "terms": terms}
 

@@ -396,7 +396,7 @@ def template_op(setup):
 # rested input's, or the rise and its sensitivities are those of a short gap.
 # At ss_cold (tf 3.1 ns) a 6.5 ns source left 1.8 tf, and the own footer's
 # sensitivity of the rise came out at -23 ns/V against 0 in the draws.
-SENSE_WIDTH = 10e-9     # as the draws' source
+SENSE_WIDTH = 10e-9     # the draws' narrowest source
 SENSE_TAIL  = 9e-9      # from the pulse's trailing edge to the stop, slowest corner
 RESTED_GAP  = 2.5       # in nominal tf
 
@@ -644,6 +644,11 @@ DRAW_CHAINS  = 12
 DRAW_LENGTH  = 13       # drive, settle, ten measured, load
 DRAW_FIRST   = 3        # first measured stage, whose input slope is a ring node's
 DRAW_WIDTH   = 10e-9    # a 7 ns pulse died in one chain of seed 1 at tt
+# A chain's pulse narrows or widens by the stages' tf - tr, and the narrowing
+# feeds on itself as in the ring's collapse. At ss_cold one chain fell from
+# 8.4 to 4.4 ns over ten stages, 1.4 nominal tf where RESTED_GAP asks 2.5, and
+# its last stage's fall came out 0.5 ns short. The source is widened with tf.
+DRAW_REST    = 4.5      # source width in nominal tf, slow corners
 DRAW_STEP    = 250e-12  # 5 ps rms on tf - tr against steps of 100 ps
 DRAW_OPTIONS = "method=gear klu"
 # The chains switch in step, 96 footers at each position against 8 or 16 in
@@ -671,13 +676,18 @@ def draw_probes(stage):
     return names
 
 
-def draw_deck(setup, per_stage):
+def draw_width(tf):
+    return max(DRAW_WIDTH, DRAW_REST * tf)
+
+
+def draw_deck(setup, per_stage, tf):
     half = setup.vdd / 2
-    stop = T_RISE + DRAW_WIDTH + 1.15 * (DRAW_LENGTH - 1) * per_stage + 1e-9
+    width = draw_width(tf)
+    stop = T_RISE + width + 1.15 * (DRAW_LENGTH - 1) * per_stage + 1e-9
     chains = [f"m{chain}" for chain in range(DRAW_CHAINS)]
     lines = head(f"Ring stages with mismatch, {DRAW_CHAINS} chains of {DRAW_LENGTH}", setup)
     for chain in chains:
-        lines += chain_lines(chain, DRAW_LENGTH, setup.vdd, DRAW_WIDTH)
+        lines += chain_lines(chain, DRAW_LENGTH, setup.vdd, width)
     lines += [f"chold vbn 0 {DRAW_HOLD:.3g}", ""]
     for chain in chains:
         lines += chain_nodesets(setup.template, chain, DRAW_LENGTH)
@@ -694,7 +704,7 @@ def draw_deck(setup, per_stage):
     return "\n".join(lines)
 
 
-def draw_runs(setup, per_stage, name):
+def draw_runs(setup, per_stage, tf, name):
     """tf, tr (s), the input pulse widths and the terms of every measured stage.
 
     Returns tf, tr and the widths as arrays over draw_stages(), and
@@ -702,7 +712,7 @@ def draw_runs(setup, per_stage, name):
     deviation from nominal, the mean over the role's fingers.
     """
     folder = setup.folder / name
-    run = simulate(folder, "draws.sp", draw_deck(setup, per_stage))
+    run = simulate(folder, "draws.sp", draw_deck(setup, per_stage, tf))
     source = f"{folder}/ngspice.log"
     edges = values(run.log, [f"{edge}_m{chain}_{index}" for chain in range(DRAW_CHAINS)
                              for index in range(1, DRAW_LENGTH) for edge in ["rise", "fall"]],
