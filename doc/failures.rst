@@ -753,3 +753,64 @@ unchanged cell.
 Fix: none of the three is drawn, and the cell keeps its 0.5/0.13 um switch.
 The lever left at this corner is a faster rise of the cell's input, which is
 the previous stage's PMOS driving the node through its gate tree.
+
+35 The gate tree at ss_cold_bcs
+===============================
+
+The switch's sizings of the entry before gained only by slowing the ring,
+and left the rise of the cell's input as the lever at ss_cold_bcs. That
+rise is the previous cell's PMOS driving the node through three
+transmission gates, which conduct poorly at mid-rail when cold (1.37 MOhm
+at ss_cold with 0.5 um devices). Four sizings of the tree's gates were run
+on the schematic of commit 91dc6ae with the stage bench (VBN held, both
+samples given as their range).
+
+=========================  ============  ============  ============  ============  ============
+Figure                     N 0.5, P 0.5  N 0.5, P 1.0  N 1.0, P 1.0  N 0.5, P 1.5  N 0.5, P 2.0
+=========================  ============  ============  ============  ============  ============
+footer_share_both, bcs     0.58 to 0.78  0.78 to 0.87  0.81 to 0.87  0.83 to 0.88  0.85 to 0.89
+switch_share, bcs          0.10 to 0.30  0.03 to 0.12  0.03 to 0.12  0.02 to 0.08  0.02 to 0.07
+skew_correlation, bcs      0.89 to 0.95  0.96 to 0.97  0.95 to 0.98  0.97 to 0.98  0.98 to 0.98
+footer_share, tt           0.80 to 0.84                              0.81 to 0.85  0.80 to 0.85
+tf + tr at ss_cold (ns)    6.03 to 6.15  5.82 to 5.95                6.02 to 6.15  6.31
+=========================  ============  ============  ============  ============  ============
+
+A wider PMOS shortens tr at ss_cold_bcs from 2.3 to 2.7 ns (CI run of
+commit 8e93c66) to 2.1 ns, so
+the switch turns on earlier and its threshold moves the fall less. Its
+junctions load the node, and tf grows with them, so the sum of tf and tr
+that sets the lap stays flat up to 1.5 um and rises at 2.0 um, where one
+chain of the stage bench at ss_cold no longer finished in the bench's time.
+A wider NMOS gains nothing beside the wider PMOS, because the fall is set by
+the footer.
+
+Two sizings were drawn (layout/tg_mux8.py, the PMOS growing down from the
+row's top edge and the well lowered to enclose it), and both passed DRC, LVS
+and extraction in the array's own configuration. The model bench ran on
+each extracted array (signoff sim of the model bench at the two worst
+corners), and the ring bench at ss_cold gave the period at 1.08 V.
+
+=========================  ======================  ======================  ======================
+Figure                     P 0.5 (commit 305f3ec)  P 1.5 (commit f686558)  P 2.0, not committed
+=========================  ======================  ======================  ======================
+ber, ss_cold_bcs           9.8e-4, 1.9e-3          4.8e-5, 5.1e-5          1.4e-3, 2.3e-3
+discard, ss_cold_bcs (%)   32                      24                      19
+corr_ring_model, bcs       0.975                   0.989                   0.989
+ber, ff_hot_wcs            2.0e-2, 2.5e-2          2.2e-2, 2.2e-2          3.8e-2, 4.0e-2
+discard, ff_hot_wcs (%)    14                      20                      9
+period at ss_cold (ns)     22.46                   21.89                   22.73
+launch skew, ss_cold (ns)  -0.019                  -1.074                  -1.317
+=========================  ======================  ======================  ======================
+
+Cause: the tree's dead zone at mid-rail when cold set the switch's share,
+and with it most of the miss at ss_cold_bcs. At 2.0 um the ring's
+correlation is no better than at 1.5 um, but the threshold accepts more
+challenges, so the accepted responses lie closer to the decision point. The
+PMOS of the tree also releases edge B faster at n4, where the release pulls
+the node up through the tree, so edge B starts early and the launch skew
+grows at every corner.
+
+Fix: the tree's PMOS is 1.5/0.13 um, the NMOS stays at 0.5/0.13 um. The
+error rate at ss_cold_bcs meets 1e-4, while ff_hot_wcs is unchanged, where
+the load PMOS and the residual set it. The launch is taken up in the entry
+on the release after the tree.
