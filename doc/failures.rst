@@ -814,3 +814,54 @@ Fix: the tree's PMOS is 1.5/0.13 um, the NMOS stays at 0.5/0.13 um. The
 error rate at ss_cold_bcs meets 1e-4, while ff_hot_wcs is unchanged, where
 the load PMOS and the residual set it. The launch is taken up in the entry
 on the release after the tree.
+
+36 The draws' narrowing pulse at ss_cold
+========================================
+
+With the wider tree, the model bench at ss_cold gave 2.8e-4 and 4.2e-3 on
+its two samples (commit f686558). In the second, the draws' ring
+correlation with tt was 0.927 against 0.984 in the first, and the residual
+of the fall 64 ps against 31. One chain's pulse fell from 8.4 ns at its
+third stage to 4.4 ns at its last measured one, since the stages' tf - tr
+narrows or widens a chain's pulse and the narrowing feeds on itself as in
+the ring's collapse. At 4.4 ns the last cell's input had rested 1.4 nominal
+tf, where the sensitivities are taken beyond 2.5 tf, and its fall came out
+0.50 ns short of the fit. That single draw carried most of the residual.
+
+Fix: the draws' source is 4.5 nominal tf wide, and never under 10 ns
+(model/decks.py, commit ca05622), which is 14.2 ns at ss_cold and leaves
+every draw of both samples 9.9 ns or more. The model bench at ss_cold then
+gave 2.4e-4 and 1.9e-4 (24% discard), with draws' correlations of 0.992 and
+0.991 and a residual fall of 30 and 29 ps, and at ss_cold_bcs 4.5e-5 and
+3.8e-5 (24%), where the widths were already wide.
+
+37 The release after the wider tree
+===================================
+
+With the tree's PMOS at 1.5 um the launch skew grew from 0.019 to 1.074 ns
+at ss_cold (ring bench, commit f686558). In the first lap at ss_cold and
+1.08 V the narrowest pulses were 10.85 and 10.87 ns with the 0.5 um tree,
+and 9.93 and 11.01 ns with the wider one, so edge B started 0.54 ns early.
+Edge B is launched when n4 is let go and its stage's cell pulls it up
+through the tree, which the PMOS now does sooner, while edge A's fall at n0
+goes through the unchanged NMOS. The late-release capacitor of phase_gen
+was tried at three sizes with the free_run bench (signed launch skew in ns).
+
+========================  ======  =======  ======  ===============
+Late-release capacitor    tt      ss_cold  ff_hot  ff_hot collapsed
+========================  ======  =======  ======  ===============
+3.1 um sides, 14 fF       -0.944  -1.074   -0.649  yes
+3.7 um sides, 20 fF       -0.445  -0.318   -0.277  yes
+4.1 um sides, 24 fF       -0.078  +0.237   +0.000  yes
+========================  ======  =======  ======  ===============
+
+The ss_cold figure of the first row is the ring bench's. The skew moves by
+about 0.08 ns for 0.1 um of side at tt and 0.13 ns at ss_cold, so one
+capacitor cannot centre both, and at 4.1 um the largest of the three is
+0.237 ns against 0.362 before the tree (CI run of commit 8ec7bf1).
+
+Fix: the capacitor has 4.1 um sides (commit 53634da). The ring without
+mismatch now collapses within 500 ns at ff_hot with every size tried, even
+with no launch skew, where it drifted by 0.043 ns a lap. The 0.5 um tree
+ran through at ff_hot. Cause not found, and the nominal_no_collapse row
+stays open with this corner added.
