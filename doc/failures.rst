@@ -439,6 +439,72 @@ yet. With the bias's mirror at ten units (Ring period on the
 extracted array) the same layout gives 47.5 ps at tt, 56.9 at ss_cold and
 48.7 at ff_hot (CI run of commit 1b235d4). The row stays open.
 
+A fourth layout takes the pattern over the cell positions apart. It was
+measured in copies of the extracted netlist (tree PMOS at 1.5 um, balance
+bench at tt), where groups of couplings were split into two capacitances to
+VSSA. The base read 49.8 ps at tt. With every coupling grounded it read
+20.0 ps, and the pattern that remained followed the total capacitance of each
+path from cell output to root, about 27 ps of tf - tr per fF. Three causes
+were found, and each is removed in the layout.
+
+1. Select lines bounce with the tree nodes beside them. Grounding the
+   couplings of the select lines alone took 2 ps off the positions in a way
+   that the select bits set: 1.0 ps by b2, 0.6 ps by b1 and 0.35 ps by bit 0,
+   each with opposite signs for the two values of its bit. A bounce of one
+   line of a pair moves the NMOS gate of the conducting switch for one value
+   and the PMOS gate for the other. The tree's out wire ran beside b2n alone
+   (1.53 fF against 0.30 fF on b2), and m beside b1 alone (1.14 fF against
+   0.50 fF on b1n). The out track now runs between b2n and b2 (1.66 and 1.77
+   fF), and b1 and b1n swap places over each root gate (0.78 and 0.85 fF on
+   either m).
+2. Unselected cells help their neighbour. Grounding the couplings between
+   cell outputs moved the end positions 2.7 ps against the inner ones,
+   because a neighbour that drives no tree load switches faster than the
+   selected cell and pulls it along. Leaf inputs facing across the gap
+   between two leaf pairs coupled 0.073 fF, and the end inputs had no such
+   neighbour. Metal1 strips on VSSA now stand between the pairs and at both
+   ends of the tree's leaf row.
+3. Ground load was uneven. The Metal4 shields of the ring tracks lay over
+   the outputs of cells 3 and 4 (0.08 fF more to VSSA), and the vbn trunk at
+   the first cell seam loaded l0, o1 and m0 by 0.015 to 0.03 fF more than
+   their mirrors. Plain Metal4 strips now cover cells 1, 2, 5 and 6, the vbn
+   trunk runs in the routing gap beside the tree, and the in bus and the vbn
+   line reach equally far past both end cells.
+
+The table below gives the balance figure and the mean over the stages of
+each position's tf - tr less its stage's mean, from signoff run and signoff
+sim on the drawn array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout, corner
+     - Balance
+     - Positions 0 to 7 (ps)
+   * - base, tt
+     - 49.8 ps
+     - 2.64, 0.71, 0.30, 3.23, -2.13, -2.81, -3.37, 1.41
+   * - out track between b2n and b2, tt
+     - 42.8 ps
+     - 1.69, -0.27, -0.66, 2.26, -1.03, -1.88, -2.42, 2.32
+   * - all three causes, tt
+     - 31.5 ps
+     - -0.03, 0.55, -0.78, 0.83, -1.03, 0.42, -0.99, 1.02
+   * - all three causes, ss_cold
+     - 31.3 ps
+     - 0.71, -0.47, 0.65, 0.07, 0.37, -0.27, -0.18, -0.87
+   * - all three causes, ff_hot
+     - 44.5 ps
+     - -1.46, 1.59, -1.89, 1.96, -2.19, 1.61, -2.02, 2.40
+
+The array passes DRC, LVS and extraction. Every ring node carries 20.42 to
+20.48 fF of wiring, 1.25 fF more than before, of which 0.8 fF comes from the
+plain Metal4 strips. The row is
+still missed at ff_hot, where the pattern alternates with bit 0 in every
+stage. The leaf select lines are the likely cause: sel0p takes 0.35 fF from
+the l nodes against 1.39 fF on sel1p, which runs beside them, and sel0n
+takes more than sel1n from the ring node that drives the stage.
+
 22 Ring period on the extracted array
 =====================================
 

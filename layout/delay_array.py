@@ -43,6 +43,12 @@ SHIELD = 0.66                   # half width of a strip
 HOLE   = 0.42                   # half width of the opening at a via stack
 LAND   = 0.40                   # Metal4 of a via stack, for its area (M4.d)
 
+# The two strips lie over the outputs of cells 3 and 4 and gave them 0.08 fF
+# more to VSSA than cells 1, 2, 5 and 6, about what the end cells 0 and 7
+# take at the row's ends. Plain strips of the same width lie over cells 1, 2,
+# 5 and 6 too, so that every cell output sees the same.
+FILLERS = [stage.COLUMN * k + stage.CELL_OUT[0] for k in (1, 2, 5, 6)]
+
 
 def mirrored(k):
     return k >= 4
@@ -149,13 +155,19 @@ def draw(layout):
         for y1, y2 in zip(edges[::2], edges[1::2]):
             array.box(METAL4, x - HOLE, y1, x + HOLE, y2)
 
-    # The strips join a Metal4 line over the top dummy row, which drops onto
-    # the VSSA strap.
+    # plain strips over the other inner cells
+    for x in FILLERS:
+        array.box(METAL4, x - SHIELD, low, x + SHIELD, high)
+
+    # The strips join a Metal4 line over the top dummy row. It drops to
+    # Metal3 before the vbn trunk, to keep Metal4 above the vbn pin free, and
+    # runs on to the VSSA strap.
     tie_y = high - SHIELD
-    array.box(METAL4, DOWN - SHIELD, tie_y - SHIELD / 2, stage.VSSA_X + PIN / 2, tie_y + SHIELD / 2)
-    array.via(VIA3, METAL3, METAL4, stage.VSSA_X, tie_y)
+    drop_x = stage.VBN_X - 2 * SHIELD
+    array.box(METAL4, min(FILLERS) - SHIELD, tie_y - SHIELD / 2, drop_x + PIN / 2, tie_y + SHIELD / 2)
+    array.via(VIA3, METAL3, METAL4, drop_x, tie_y)
+    array.box(METAL3, drop_x - PIN / 2, tie_y - PIN / 2, stage.VSSA_X + PIN / 2, tie_y + PIN / 2)
     array.via(VIA2, METAL2, METAL3, stage.VSSA_X, tie_y)
-    array.box(METAL3, stage.VSSA_X - PIN / 2, tie_y - PIN / 2, stage.VSSA_X + PIN / 2, tie_y + PIN / 2)
 
     # vbn trunk
     array.wire(METAL4, [(stage.VBN_X, 0), (stage.VBN_X, HEIGHT)])

@@ -29,7 +29,7 @@ RAIL = 0.48
 # Floorplan
 # ----------------------------------------------------------------------------
 # The tree is lifted 0.36 um off the bottom edge, so that a VSSA shield on
-# Metal2 fits on the edge between its out wire and that of the mirrored
+# Metal2 fits on the edge between its lowest track and that of the mirrored
 # stage below (Metal2 width and space).
 #
 # The cells stand 0.04 um above the tree's top rail, so that the pSD of their
@@ -59,10 +59,10 @@ CELL_VBN = (3.12, 2.00)
 
 TREE_IN_Y    = 9.84
 TREE_TIES    = [COLUMN * (2 * j + 1) for j in range(4)]
-TREE_OUT     = (15.36, 0.24)
+TREE_OUT     = (15.36, 1.46)
 TREE_SEL_X   = 30.08
 TREE_SELECTS = {"sel0n": 8.68, "sel0p": 7.96, "sel1n": 7.24, "sel1p": 6.52,
-                "b1":    3.62, "b1n":   2.90, "b2":    2.18, "b2n":   1.46}
+                "b1":    3.62, "b1n":   2.90, "b2":    2.18, "b2n":   0.70}
 
 DRIVER_SELECTS = {"sel0n": (0.64, 4.48), "sel0p": (1.34, 3.92),
                   "sel1n": (0.64, 3.36), "sel1p": (1.34, 2.80),
@@ -88,13 +88,22 @@ INPUT_TURNS = {"c1": 9.36, "c2": 8.64, "ev": 7.92, "c0": 7.20}
 # The ring nodes land on the in bus and on the out stub from the array's
 # Metal4 tracks: nodes that run down the column at NODE_X[0], those that run
 # up at NODE_X[1]. The two tracks lie over the outputs of the cells either
-# side of the tree's root, so that they cross the same structures. vbn
-# leaves on Metal4 at the first cell seam, far from both tracks.
+# side of the tree's root, so that they cross the same structures.
+#
+# vbn leaves on Metal4 in the routing gap beside the tree. At the first cell
+# seam its trunk lay over the tree's left end and took 0.03 fF from l0 and
+# 0.015 fF from each of o1 and m0 that the mirrored nodes on the right lacked.
 IN_Y    = CELLS_Y + CELL_IN[1]
 VBN_Y   = CELLS_Y + CELL_VBN[1]
 OUT_Y   = LIFT + TREE_OUT[1]
 NODE_X  = (TREE_OUT[0] - COLUMN / 2, TREE_OUT[0] + COLUMN / 2)
-VBN_X   = COLUMN
+VBN_X   = (tg_mux8.WIDTH + DRIVER[0]) / 2
+
+# The in bus and the vbn line reach as far past the outputs of both end cells
+# as past their own via columns, so that cells 0 and 7 see both lines as the
+# inner cells do.
+IN_SPAN  = (CELL_IN[0], 7 * COLUMN + 2 * CELL_OUT[0] - CELL_IN[0])
+VBN_SPAN = (2 * CELL_OUT[0] - CELL_VBN[0], VBN_X)
 
 # Metal2 straps in the strip at the right edge
 VSSA_X = STRIP_X + 0.60
@@ -207,8 +216,8 @@ def draw(layout):
                   x + PIN / 2, CELLS_Y + CELL_OUT[1] + PIN / 2)
 
     # in bus and vbn line
-    for y, x0 in ((IN_Y, CELL_IN[0]), (VBN_Y, CELL_VBN[0])):
-        stage.wire(METAL3, [(x0, y), (x0 + 7 * COLUMN, y)], BUS)
+    for y, x0, (x1, x2) in ((IN_Y, CELL_IN[0], IN_SPAN), (VBN_Y, CELL_VBN[0], VBN_SPAN)):
+        stage.wire(METAL3, [(x1, y), (x2, y)], BUS)
         for k in range(8):
             stage.via(VIA2, METAL2, METAL3, x0 + k * COLUMN, y)
 
@@ -229,7 +238,7 @@ def draw(layout):
         stage.wire(METAL3, [(x, y), (x, turn), (WIDTH - PIN / 2, turn)])
         stage.pin(name, WIDTH - PIN / 2, turn, METAL3, M3_PIN, M3_TEXT)
 
-    # out stub from the tree's root, wide enough for both node columns
+    # out stub over the tree's out track, wide enough for both node columns
     stage.via(VIA2, METAL2, METAL3, TREE_OUT[0], OUT_Y)
     stage.wire(METAL3, [(NODE_X[0], OUT_Y), (NODE_X[1], OUT_Y)])
     stage.pin("out", TREE_OUT[0], OUT_Y, METAL3, M3_PIN, M3_TEXT, PIN, WIRE)

@@ -7,8 +7,8 @@
 # leaf gates, one under each delay-cell column, and the lower row holds the
 # middle and root gates. Metal1 runs vertically and Metal2 horizontally.
 
-from kit import (LIBRARY, M1_PIN, M1_TEXT, M2_PIN, M2_TEXT, METAL1, METAL2, NWELL, PIN,
-                 POLY, CONT, VIA1, Canvas, db, write)
+from kit import (LIBRARY, M1_PIN, M1_TEXT, M2_PIN, M2_TEXT, METAL1, METAL2, METAL3, NWELL,
+                 PIN, POLY, CONT, VIA1, VIA2, Canvas, db, write)
 
 CELL = "tg_mux8"
 
@@ -63,10 +63,16 @@ WELL_Y = min(ROW / 2, PMOS_Y - 0.40)
 
 # Metal2 track heights in the row frame. The select tracks are 0.72 apart, so
 # that their 0.48 um pins at the right edge keep the Metal2 spacing. The tree
-# nodes l, m and out run level with the devices, as far from the select
-# tracks as the row allows, to keep their coupling low.
+# nodes l and m run level with the devices, as far from the select tracks as
+# the row allows, to keep their coupling low.
+#
+# The out track runs between b2n and b2, at the same distance from both. On
+# the row's edge it had b2n alone beside it, which took 1.53 fF from the ring
+# node against 0.30 fF on b2. The bounce of b2n then moved the NMOS gate of
+# the left root and the PMOS gate of the right one, and the left half of the
+# row read about 2 ps more tf - tr than the right half at tt.
 LEAF_TRACKS = {"sel0n": 1.40, "sel0p": 2.12, "sel1n": 2.84, "sel1p": 3.56, "l": TREE_VIA_Y}
-TREE_TRACKS = {"b1": 3.62, "b1n": 2.90, "b2": 2.18, "b2n": 1.46, "m": TREE_VIA_Y, "out": LEAF_VIA_Y}
+TREE_TRACKS = {"b1": 3.62, "b1n": 2.90, "b2": 2.18, "b2n": LEAF_VIA_Y, "m": TREE_VIA_Y, "out": 1.46}
 SELECTS     = ["sel0n", "sel0p", "sel1n", "sel1p", "b1", "b1n", "b2", "b2n"]
 
 # ----------------------------------------------------------------------------
@@ -79,11 +85,43 @@ PTAPS_LOW  = [1.6, 6.0, WIDTH / 2, WIDTH - 6.0, WIDTH - 1.6]
 PTAPS_HIGH = [COLUMN * (2 * j + 1) for j in range(4)]
 
 # ----------------------------------------------------------------------------
+# Leaf-row shields
+# ----------------------------------------------------------------------------
+# Metal1 strips hang from the top VSSA rail between the leaf pairs and at both
+# ends of the row, so that every leaf input has its pair partner on one side
+# and a VSSA strip on the other. Before them the inputs facing across a gap
+# between pairs coupled 0.073 fF to each other, and the two end inputs had no
+# such neighbour. The neighbours switch faster, being unloaded, and help the
+# selected input, so the end positions read up to 2.7 ps more tf - tr at tt.
+# The end strips stand 0.24 um inside the tile edges.
+SHIELDS      = [0.24] + [2 * COLUMN * j for j in (1, 2, 3)] + [WIDTH - 0.24]
+SHIELD_W     = 0.24
+SHIELD_FOOT  = 5.70     # clear of the VDDA rail and the ntap's Metal1
+
+# ----------------------------------------------------------------------------
 # Gates and their nets
 # ----------------------------------------------------------------------------
 # Leaf gates are mirrored in pairs, so that each pair's node l sits halfway
 # between its two b strips and all eight inputs see the same wiring.
 PAIR = 2 * COLUMN
+
+# The b1 and b1n tracks swap places over each root gate, the middle of an m
+# track, so that each m runs beside both for half its length. With b1 beside
+# m all along, b1 took 1.14 fF from each m against 0.50 fF on b1n, and its
+# bounce set tf - tr of the positions with b1 high about 1 ps above those
+# with b1 low at tt. At each twist the upper line bridges on Metal3 and the
+# lower one jogs up on Metal2.
+TWISTED  = ("b1", "b1n")
+TWISTS   = (PAIR, 3 * PAIR)
+JOG      = 0.60
+VIA2_PAD = 0.30
+
+
+def track_y(name, x):
+    """Height of a lower-row track at x, after the twists left of x."""
+    if name in TWISTED and TWISTS[0] < x < TWISTS[1]:
+        name = TWISTED[1 - TWISTED.index(name)]
+    return TREE_TRACKS[name]
 
 
 def gates():
@@ -121,6 +159,32 @@ class Tile(Canvas):
         w, t = VIA_PAD[0] / 2, VIA_PAD[1] / 2
         self.box(VIA1, x - h, y - h, x + h, y + h)
         self.box(METAL1, x - w, y - t, x + w, y + t)
+
+    def via2(self, x, y):
+        h, p = VIA / 2, VIA2_PAD / 2
+        self.box(VIA2, x - h, y - h, x + h, y + h)
+        for layer in (METAL2, METAL3):
+            self.box(layer, x - p, y - p, x + p, y + p)
+
+    def twisted_track(self, name):
+        half = TRACK / 2
+        x, y = MARGIN, track_y(name, MARGIN)
+        for twist in TWISTS:
+            after = track_y(name, twist + JOG)
+            if y > after:
+                self.box(METAL2, x, y - half, twist - JOG, y + half)
+                self.via2(twist - JOG, y)
+                self.via2(twist + JOG, after)
+                self.box(METAL3, twist - JOG - half, y - half, twist + JOG + half, y + half)
+                self.box(METAL3, twist + JOG - half, after - half, twist + JOG + half, y + half)
+                x = twist + JOG
+            else:
+                self.box(METAL2, x, y - half, twist + half, y + half)
+                self.box(METAL2, twist - half, y - half, twist + half, after + half)
+                x = twist - half
+            y = after
+        self.box(METAL2, x, y - half, WIDTH - MARGIN, y + half)
+        return y
 
 
 class Gate:
@@ -189,14 +253,17 @@ def draw(layout):
         tracks = LEAF_TRACKS if spec["leaf"] else TREE_TRACKS
         gate = Gate(tile, spec["x"], spec["d"], spec["leaf"])
         gate.draw(*([tracks[name] for name in names] for names in spec["stubs"]))
-        gate.via(GN_U, tracks[spec["gn"]])
-        gate.via(GP_U, tracks[spec["gp"]])
+        for u, line in ((GN_U, spec["gn"]), (GP_U, spec["gp"])):
+            gate.via(u, track_y(line, spec["x"]) if line in TWISTED else tracks[line])
         placed[spec["name"]] = gate
 
     # Select tracks
     for name in SELECTS:
-        y = HEIGHT - LEAF_TRACKS[name] if name in LEAF_TRACKS else TREE_TRACKS[name]
-        tile.box(METAL2, MARGIN, y - TRACK / 2, WIDTH - MARGIN, y + TRACK / 2)
+        if name in TWISTED:
+            y = tile.twisted_track(name)
+        else:
+            y = HEIGHT - LEAF_TRACKS[name] if name in LEAF_TRACKS else TREE_TRACKS[name]
+            tile.box(METAL2, MARGIN, y - TRACK / 2, WIDTH - MARGIN, y + TRACK / 2)
         tile.pin(name, WIDTH - MARGIN - PIN / 2, y)
 
     # Inputs from the delay cells above
@@ -225,14 +292,17 @@ def draw(layout):
         root.via(0, y)
         tile.box(METAL2, first.px(DRAIN_U) - end, y - TRACK / 2, second.px(DRAIN_U) + end, y + TRACK / 2)
 
-    # Output to the bottom edge
+    # Output, taken up to Metal3 at the middle of its track
     y = TREE_TRACKS["out"]
     left, right = placed["xr0"], placed["xr1"]
     left.via(DRAIN_U, y)
     right.via(DRAIN_U, y)
     tile.box(METAL2, left.px(DRAIN_U) - end, y - TRACK / 2, right.px(DRAIN_U) + end, y + TRACK / 2)
-    tile.box(METAL2, WIDTH / 2 - PIN / 2, 0, WIDTH / 2 + PIN / 2, y + TRACK / 2)
-    tile.pin("out", WIDTH / 2, PIN / 2)
+    tile.pin("out", WIDTH / 2, y, h=TRACK)
+
+    # Leaf-row shields
+    for x in SHIELDS:
+        tile.box(METAL1, x - SHIELD_W / 2, SHIELD_FOOT, x + SHIELD_W / 2, HEIGHT)
 
     # Substrate and well ties
     ptap = tile.pcell("ptap1", w="0.5u", l="0.5u")
