@@ -501,9 +501,14 @@ The array passes DRC, LVS and extraction. Every ring node carries 20.42 to
 20.48 fF of wiring, 1.25 fF more than before, of which 0.8 fF comes from the
 plain Metal4 strips. The row is
 still missed at ff_hot, where the pattern alternates with bit 0 in every
-stage. The leaf select lines are the likely cause: sel0p takes 0.35 fF from
-the l nodes against 1.39 fF on sel1p, which runs beside them, and sel0n
-takes more than sel1n from the ring node that drives the stage.
+stage. The alternation comes from the couplings of the leaf select lines to
+vbn. With only these 64 couplings grounded the figure is 30.2 ps at ff_hot
+and 28.2 ps at tt, and the alternation is gone (0.85 ps from the highest
+position to the lowest at ff_hot). Grounding the couplings of the select
+lines to the tree nodes, the ring nodes, the footers or each other leaves it
+in place. Each stage's sel0n takes 0.23 fF from vbn and sel1n 0.08 fF (0.17
+and 0.03 fF before the vbn trunk moved beside the select wiring), and sel0p
+0.07 fF against 0.12 fF on sel1p.
 
 22 Ring period on the extracted array
 =====================================
