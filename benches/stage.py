@@ -23,10 +23,10 @@ MINUTES = 10
 LEVELS  = ["spice/tap_buffer.sp"]
 
 # Wiring of a ring node in the drawn array, which the schematic ring_stage
-# lacks: 19.2 fF on every node n0 to n7 in the extraction of delay_array
+# lacks: 20.4 fF on every node n0 to n7 in the extraction of delay_array
 # (datasheet, section Layout). The tree's inner wiring, 3.4 to
 # 4.1 fF a node there, is left out.
-NODE_WIRE = 19.2e-15
+NODE_WIRE = 20.4e-15
 
 # The chains switch in step, 48 footers at each position against 8 or 16 in
 # the ring, and their kick through the footers' gate-drain capacitance moves

@@ -473,7 +473,7 @@ were found, and each is removed in the layout.
 
 The table below gives the balance figure and the mean over the stages of
 each position's tf - tr less its stage's mean, from signoff run and signoff
-sim on the drawn array.
+sim on the drawn array (the last three on the layout of commit 47014ae).
 
 .. list-table::
    :header-rows: 1
