@@ -29,7 +29,7 @@ xa4  rst  rstb  vdda vssa pg_inv
 
 * Late release of stage 4
 xdb  evr  lated vbn vdda vssa delay_cell
-xcd  lated vssa cap_cmim w=4.1u l=4.1u              $ 24 fF, lags edge B by (tf - tr)/2 at typical and by the early rise of n4 through the tree
+xcd  lated vssa cap_cmim w=4.5u l=4.5u              $ 30 fF, sized for an even share of ones at tt, past equal first-lap pulses (4.1 um)
 xb1  lated laten vdda vssa pg_inv
 xb2  laten rst4  vdda vssa pg_inv
 xb3  rst4  ev4   vdda vssa pg_inv
