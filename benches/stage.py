@@ -34,9 +34,12 @@ NODE_WIRE = 20.4e-15
 # (OCPUF design failures, "The draws' shared bias"). The bench holds VBN.
 HOLD    = 1e-9
 
-# Input pulse, launched from the operating point
+# Input pulse, launched from the operating point. A chain's pulse narrows by
+# the stages' tf - tr, and at ss_cold a 12 ns source left one stage's input
+# too short a rest, so its rise came out 1.3 ns early (OCPUF design failures,
+# "The draws' narrowing pulse at ss_cold"). 16 ns is 4.5 tf there.
 T_RISE  = 3e-9
-WIDTH   = 12e-9
+WIDTH   = 16e-9
 EDGE    = 0.5e-9
 PER_STAGE = 3.2e-9      # time a chain is given for each stage, slowest corner
 T_TAIL  = 2e-9

@@ -144,6 +144,9 @@ def hat_basis(knots, x):
     return basis
 
 
+LAG_FLOOR = 20e-12      # least lag of an output edge behind the input's previous edge
+
+
 def delay_table(gaps, delays, settled, grid):
     """Delay on grid from trailing edges at their gaps and settled edges.
 
@@ -164,7 +167,15 @@ def delay_table(gaps, delays, settled, grid):
     values, *_ = np.linalg.lstsq(system, target, rcond=None)
     values = monotone(values)
     rms = float(np.sqrt(np.mean((basis @ values - y) ** 2)))
-    return np.interp(grid, knots, values), rms
+    table = np.interp(grid, knots, values)
+
+    # The narrowest pulse that passes can come out with a delay more negative
+    # than a shorter gap of the grid allows (-0.74 ns against 0.60 ns of the
+    # fall's gap at ff_hot_wcs), so below the smallest gap the output edge is
+    # held to follow the input's previous edge.
+    below = grid < low
+    table[below] = np.maximum(table[below], LAG_FLOOR - grid[below])
+    return table, rms
 
 
 def monotone(values):

@@ -169,6 +169,18 @@ def test_delay_table_follows_a_known_curve():
     assert values[0] == pytest.approx(curve(1.8e-9), abs=40e-12)
 
 
+def test_delay_table_keeps_the_output_after_the_previous_input_edge():
+    # A trailing edge that shrinks the narrowest passing pulse by more than
+    # the grid's smallest gap, as the rise did at ff_hot_wcs
+    gaps = np.linspace(3.67e-9, 9e-9, 40)
+    grid = np.array([0.6e-9, 1.5e-9, 2.0e-9, gaps[0], 3.75e-9, 5e-9, 10e-9])
+    curve = lambda g: 0.6e-9 - 1.35e-9 * np.exp(-(g - 3.67e-9) / 0.4e-9)   # noqa: E731
+    values, _ = fit.delay_table(gaps, curve(gaps), np.full(5, 0.6e-9), grid)
+    assert np.all(values + grid > 0)
+    # Flat below the smallest gap wherever that is causal
+    assert values[2] == pytest.approx(values[3])
+
+
 def test_threshold_splits_passed_from_swallowed():
     widths = np.array([3.5, 1.0, 2.8, 3.0, 2.0, 4.0])
     passed = widths > 2.9
