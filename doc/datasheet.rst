@@ -345,7 +345,10 @@ the whole macro in ngspice with the delay array as the netlist extracted
 from its layout and every other block schematic. A seed is one sample of the
 kit's mismatch libraries. Where two or four values are given they are the
 samples in order. Figures in parentheses are printed but not judged at that
-corner.
+corner. The gate tree, the drawn array and edge B's release have changed
+since that run. The figures that the change moved, from signoff sim at each
+corner on the new design, are in the README, section 5, and this table has
+not been drawn again from them.
 
 .. list-table::
    :header-rows: 1
@@ -771,10 +774,12 @@ Figure 7 shows the array (scripts/plot_layout.py, commit b33669c).
 .. image:: figures/delay_array.png
 
 The array's own configuration passes the kit's DRC, LVS (640 devices and 43
-ports) and capacitance extraction, which gives 19.17 to 19.23 fF of wiring on
+ports) and capacitance extraction, which gives 20.42 to 20.48 fF of wiring on
 every ring node. Its balance row, the largest systematic dT over all
-challenges of the extracted array without mismatch, is 47.5 ps at tt, 56.9
-at ss_cold and 48.7 at ff_hot against 40 ps (CI run of commit 1b235d4). The
+challenges of the extracted array without mismatch, is 31.5 ps at tt, 31.3
+at ss_cold and 44.5 at ff_hot against 40 ps (signoff run of the array's
+configuration on the layout of commit 47014ae, which balances the select
+lines, the neighbours and the ground load of every cell position). The
 sigma of dT from mismatch is 0.52 and 0.73 ns over two samples of 60 draws at
 tt, so the systematic part is under a tenth of it.
 
@@ -790,21 +795,18 @@ with their best figures and attempts.
    * - Item
      - Figure
      - Limit
-   * - ber, model, every corner but tt
-     - 2.5e-3 to 1.0e-1
+   * - ber, model, at ss_cold and the ff corners
+     - 1.4e-4 to 1.7e-2
      - 1e-4
    * - agreement and count_bias at tt
      - 33.33% and -12.26%
      - 25% and 10%
    * - launch_skew, extracted
-     - 0.362 ns at tt
+     - 1.032 ns at ff_hot_wcs
      - 0.1 ns
-   * - footer_share_both at ff_hot
-     - 0.774
-     - 0.8
-   * - nominal_no_collapse at ff_hot_wcs
-     - collapses after 28 laps
+   * - nominal_no_collapse at ff_hot and ff_hot_wcs
+     - collapses after 18 and 7 laps
      - runs 500 ns
    * - balance of the drawn array
-     - 56.9 ps at ss_cold
+     - 44.5 ps at ff_hot
      - 40 ps

@@ -216,12 +216,13 @@ figures. The following table lists its faults.
        every corner. Dummy cells close the array.
      - Balance row of the delay array's configuration, measured by the
        balance bench on the extracted array with dummy rows at its ends:
-       47.5 ps at tt, 56.9 at ss_cold and 48.7 at ff_hot against 40 (CI run
-       of commit 1b235d4), against a sigma of dT from mismatch of 0.52 and
-       0.73 ns over two samples at tt (stage bench). Open, in
-       signoff/pending, after three layout attempts (OCPUF design failures,
-       "Systematic dT of the drawn array"). Every ring node carries 19.17 to
-       19.23 fF of wiring.
+       31.5 ps at tt, 31.3 at ss_cold and 44.5 at ff_hot against 40 (signoff
+       run of the array's configuration on the layout of commit 47014ae;
+       47.5, 56.9 and 48.7 ps in the CI run of commit 1b235d4), against a
+       sigma of dT from mismatch of 0.52 and 0.73 ns over two samples at tt
+       (stage bench). Open at ff_hot, in signoff/pending, after four layout
+       attempts (OCPUF design failures, "Systematic dT of the drawn array").
+       Every ring node carries 20.42 to 20.48 fF of wiring.
    * - R15
      - Replacing the standard cells by replica slices leaves about 8 CPU
        minutes a seed, and the 20 whole-macro seed runs alone take about

@@ -906,6 +906,29 @@ gave 2.4e-4 and 1.9e-4 (24% discard), with draws' correlations of 0.992 and
 0.991 and a residual fall of 30 and 29 ps, and at ss_cold_bcs 4.5e-5 and
 3.8e-5 (24%), where the widths were already wide.
 
+The stage bench met the same trap at ss_cold once the balanced array's node
+wiring (20.4 fF) slowed tf to 3.6 ns there. With its 12 ns source, one draw
+of the second sample rose in 1.30 ns against 2.2 to 3.1 ns for the others,
+1.49 ns off the regression, and the share of both footers fell to 0.715
+(commit 12b6f66). With a 16 ns source, 4.5 tf at ss_cold, the two samples
+give 0.890 and 0.905 (commit 50bb1a5).
+
+38 A delay table ahead of its input
+===================================
+
+On the balanced array the model bench at ff_hot_wcs stopped in the model's
+own check of its parameters: the table's rise delay was -0.744 ns at the
+grid's smallest gap of 0.599 ns, so the output edge came before the input's
+previous edge. The grid holds the smallest gap of either direction, and the
+fall's is 0.60 ns, while the rise's narrowest passing pulse was at 3.67 ns,
+where the stage shrinks the pulse by 0.74 ns. The table is flat below a
+direction's smallest gap, and that flat value is not causal at 0.60 ns.
+
+Fix: below a direction's smallest gap the table is held at least 20 ps
+behind the input's previous edge (model/fit.py, commit 50bb1a5). A table
+that is causal everywhere, as at every other corner of these runs, is
+unchanged.
+
 37 The release after the wider tree
 ===================================
 
@@ -931,8 +954,32 @@ about 0.08 ns for 0.1 um of side at tt and 0.13 ns at ss_cold, so one
 capacitor cannot centre both, and at 4.1 um the largest of the three is
 0.237 ns against 0.362 before the tree (CI run of commit 8ec7bf1).
 
-Fix: the capacitor has 4.1 um sides (commit 53634da). The ring without
+The capacitor went to 4.1 um sides first (commit 53634da). The ring without
 mismatch now collapses within 500 ns at ff_hot with every size tried, even
 with no launch skew, where it drifted by 0.043 ns a lap. The 0.5 um tree
 ran through at ff_hot. Cause not found, and the nominal_no_collapse row
 stays open with this corner added.
+
+At 4.1 um the model's fraction of ones at tt missed its row on the second
+sample, and the balanced array of entry 21 did not move it. The table gives
+both samples of the model bench at tt.
+
+==================================  ==============  ==============
+Late-release capacitor              Tree only       Balanced array
+==================================  ==============  ==============
+3.1 um sides, 14 fF                 0.543, 0.584
+4.1 um sides, 24 fF                 0.515, 0.558    0.519, 0.560
+4.3 um sides, 27 fF                                 0.512, 0.555
+4.5 um sides, 30 fF                 0.503, 0.546    0.506, 0.549
+==================================  ==============  ==============
+
+A later edge B lowers the share of ones by about 0.03 for 10 fF, while the
+balanced array's own offset (the even stages' tf - tr less the odd ones',
+-21.5 ps at tt) and the sampling of 20 dies, about 0.03 on a sample's mean,
+hold the two samples 0.04 apart. Fix: the capacitor has 4.5 um sides
+(commit 32546a8), which meets the row with 0.001 to spare. The error rate
+gains from it (1.4e-4 and 1.6e-4 at ss_cold, 3.2e-5 and 4.3e-5 at
+ss_cold_bcs, against 1.6e-4 and 2.1e-4 and 4.2e-5 and 5.0e-5 at 4.1 um
+before the balanced array). The first-lap pulses are no longer equal at
+ss_cold, where the launch skew follows the capacitor most steeply, so the
+launch_skew row stays open.

@@ -14,8 +14,9 @@ drawn (48.00 by 134.72 um) and run as its extracted netlist. The array's own
 configuration passes DRC, LVS and extraction. A real-number SystemVerilog
 model of the macro, fitted at each corner from perturbation runs of a stage
 cut from the extracted array, gives the error rate, discard, uniqueness and
-uniformity in Verilator; its error rate meets the specification's limit only
-at tt. The lap counter passes its testbench around the model and the kit's
+uniformity in Verilator. Since the gate tree's redesign for the worst corner
+its error rate meets the specification's limit at tt and ss_cold_bcs, and it
+misses at ss_cold and at the two ff corners. The lap counter passes its testbench around the model and the kit's
 stock OpenROAD flow. Every open item is listed in `signoff/pending`, and the
 datasheet is doc/datasheet.rst.
 
@@ -25,8 +26,11 @@ The key parameters are given below as the least, typical and greatest figure
 over the five sign-off corners (tt; ss_cold at -40 C and 1.08 V; ff_hot at
 125 C and 1.32 V; and the passive crossings ss_cold_bcs and ff_hot_wcs).
 Extracted figures are whole-macro ngspice runs with the delay array as its
-extracted netlist, and model figures come from the real-number model. Every
-figure is from the CI run of commit 8ec7bf1.
+extracted netlist, and model figures come from the real-number model. The
+error rate, discard, Hamming distance and fraction of ones are from signoff
+sim of the model bench at each corner on commit 32546a8 (ff_hot_wcs on commit
+50bb1a5), after the gate tree's redesign
+(section 5.1), and every other figure is from the CI run of commit 8ec7bf1.
 
 | Parameter | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|
@@ -37,10 +41,10 @@ figure is from the CI run of commit 8ec7bf1.
 | Free-running lap period | 10.75 | 14.56 | 22.46 | ns | extracted |
 | Average power at 1 MHz, 4 seeds of 4 challenges | 27.3 | 39.9 to 48.1 | 92.4 | uW | extracted |
 | Bias start-up, EN step or 10 us supply ramp | 0.49 | 0.52 | 8.09 | us | extracted |
-| Bit error rate of accepted responses, threshold 16 | 1.0e-6 | 1.0e-6 | 1.0e-1 | | model |
-| Discarded challenges, threshold 16 | 12.1 | 12.1 | 32.9 | % | model |
-| Inter-die Hamming distance, tt | | 0.500 | | | model |
-| Fraction of ones, tt | | 0.509 to 0.545 | | | model |
+| Bit error rate of accepted responses, threshold 16 | 1.0e-6 | 1.0e-6 | 1.7e-2 | | model |
+| Discarded challenges, threshold 16 | 20.2 | 20.5 to 20.6 | 24.2 | % | model |
+| Inter-die Hamming distance, tt | | 0.498 to 0.501 | | | model |
+| Fraction of ones, tt | | 0.506 to 0.549 | | | model |
 | Delay array area | | 6467 | | um2 | layout |
 
 ## 2 Ports
@@ -110,26 +114,38 @@ since the macro's configuration is of kind models). A seed is one sample of
 the kit's mismatch, and where two or four values are given they are the
 samples in order. Figures in parentheses are printed but not judged.
 
+The gate tree, the drawn array and edge B's release have changed since that
+run (section 5.1). The rows that the change moved were run again with
+signoff sim at each corner: the model rows on commit 32546a8 (ff_hot_wcs on
+commit 50bb1a5, whose fit keeps its delay table causal), the stage rows and
+the free_run rows on commit 50bb1a5 (tt, ss_cold and ff_hot of free_run on
+commit 32546a8, the same circuits), the period at ss_cold with the ring
+bench on commit ad5ad44 (the same array, with edge B on 24 fF), and pex and
+balance in the array's own configuration on the layout of commit 47014ae.
+Those cells give the new figures. Every other cell is still that of the CI
+run of commit 8ec7bf1, and was not run again on the new design before this
+table was written.
+
 | Row (limit) | tt | ss_cold | ff_hot | ss_cold_bcs | ff_hot_wcs | Source | Status |
 |---|---|---|---|---|---|---|---|
 | function: cycles in error, 4 seeds (0) | 0 | 0 | 0 | | | extracted | met |
 | gates_function: cycles in error, counter as transistors, 2 seeds (0) | 0, 0 | 0, 0 | 0, 0 | | | extracted | met |
 | flips: mean per seed of 4 challenges (0.25) | 0 | 0 | 0 | | | extracted | met |
 | accepted challenges of 4, by seed | 4, 4, 3, 3 | 3, 4, 3, 3 | 4, 3, 2, 3 | | | extracted | printed |
-| period (ns) at 1.08 / 1.32 V (5 to 25) | 16.52 / 13.35 | 22.46 / 16.85 | 12.41 / 10.75 | 19.03 / 13.70 | 15.09 / 13.04 | extracted | met |
+| period (ns) at 1.08 / 1.32 V (5 to 25) | 16.52 / 13.35 | 22.45 / 17.88 | 12.41 / 10.75 | 19.03 / 13.70 | 15.09 / 13.04 | extracted | met |
 | power (uW) at 1 MHz (80 at tt) | 40.5, 39.9, 48.1, 43.8 | (28.9, 27.3, 31.4, 31.1) | (64.9, 72.0, 92.4, 75.4) | | | extracted | met |
 | startup (us), EN step / supply ramp (10) | 0.52 / 6.89 | 0.49 / 7.84 | 1.86 / 5.75 | 0.63 / 8.09 | 1.96 / 5.56 | extracted | met |
-| nominal_no_collapse: collapsed within 500 ns without mismatch (0) | 0 | 0 | 0 | 0 | 1 | extracted | pending |
+| nominal_no_collapse: collapsed within 500 ns without mismatch (0) | 0 | 0 | 1 | 0 | 1 | extracted | pending |
 | nominal_halt: challenges halted without mismatch (4) | 4 | | | | | extracted | met |
-| launch_skew (ns), project row (0.1) | 0.362 | 0.019 | 0.275 | 0.107 | 0.181 | extracted | pending |
-| ber, one-sided 95% bound (1e-4) | 1.0e-6, 1.0e-6 | 3.1e-3, 7.0e-3 | 6.6e-2, 7.3e-2 | 2.5e-3, 4.2e-3 | 9.8e-2, 1.0e-1 | model | pending |
-| discard (%) (45) | 12.1, 12.1 | 22.1, 22.8 | 18.2, 18.2 | 32.6, 32.9 | 14.3, 14.3 | model | met |
-| uniqueness, inter-die Hamming distance (0.45 to 0.55) | 0.5000, 0.5001 | | | | | model | met |
-| uniformity, fraction of ones (0.45 to 0.55) | 0.509, 0.545 | | | | | model | met |
+| launch_skew (ns), project row (0.1) | 0.285 | 0.790 | 0.269 | 0.260 | 1.032 | extracted | pending |
+| ber, one-sided 95% bound (1e-4) | 1.0e-6, 1.0e-6 | 1.6e-4, 1.4e-4 | 9.5e-3, 7.4e-3 | 4.3e-5, 3.2e-5 | 1.7e-2, 1.7e-2 | model | pending |
+| discard (%) (45) | 20.6, 20.5 | 23.8, 23.7 | 21.1, 20.9 | 24.2, 24.0 | 20.2, 20.2 | model | met |
+| uniqueness, inter-die Hamming distance (0.45 to 0.55) | 0.4977, 0.5012 | | | | | model | met |
+| uniformity, fraction of ones (0.45 to 0.55) | 0.506, 0.549 | | | | | model | met |
 | agreement: largest count error (%) (25) | 26.67, 14.29, 21.43, 33.33 | | | | | model and extracted | pending |
 | count_bias: mean signed count error (%), project row (-10 to 10) | -12.26 | | | | | model and extracted | pending |
-| footer_share: own footer, 2 x 60 stage draws (0.8) | 0.802, 0.823 | | | | | schematic stage, extracted node wiring | met |
-| footer_share_both: own and previous footer (0.8) | 0.835, 0.860 | 0.800, 0.868 | 0.774, 0.814 | | | schematic stage, extracted node wiring | pending |
+| footer_share: own footer, 2 x 60 stage draws (0.8) | 0.809, 0.846 | | | | | schematic stage, extracted node wiring | met |
+| footer_share_both: own and previous footer (0.8) | 0.864, 0.893 | 0.890, 0.905 | 0.824, 0.880 | | | schematic stage, extracted node wiring | met |
 | logic_reset: unknown outputs in Icarus (0) | 0 | | | | | RTL and gates | met |
 | fault_circuit_transistor caught by startup | caught | | | | | extracted | met |
 | fault_circuit_model caught by uniformity | caught | | | | | model | met |
@@ -178,8 +194,8 @@ CI run of commit 8ec7bf1).
 |---|---|---|
 | drc, the kit's KLayout deck | no violation | met |
 | lvs, against the schematic with the dummy rows | 640 devices and 43 ports match | met |
-| pex, capacitance | 1039.6 fF of wiring, 19.17 to 19.23 fF on every ring node; area 6466.6 um2 (48.00 x 134.72 um) | met |
-| balance, largest systematic dT (40 ps at most) | 47.5 ps at tt, 56.9 at ss_cold, 48.7 at ff_hot | pending |
+| pex, capacitance | 1086.8 fF of wiring, 20.42 to 20.48 fF on every ring node; area 6466.6 um2 (48.00 x 134.72 um) | met |
+| balance, largest systematic dT (40 ps at most) | 31.5 ps at tt, 31.3 at ss_cold, 44.5 at ff_hot | pending |
 | fault_layout, a missing Via2 on select line b1 | caught by lvs | met |
 
 The model rows come from the model bench, which fits the real-number model at
@@ -188,32 +204,30 @@ pairs of die and challenge a figure, 1024 challenges a die, threshold 16;
 uniqueness and uniformity over 20 dies at tt). The table below gives them with
 the share of a stage's variance that the fitted sensitivities explain and the
 correlation of a ring's dT with tt, in the model and in the 120 Monte Carlo
-stage draws with the same seeds at tt and at the corner. Every figure is from
-the CI run of commit 8ec7bf1, and `scripts/model_tables.py` printed this table
-and the term table from its folders.
+stage draws with the same seeds at tt and at the corner. The figures are
+those of the runs named above, and `scripts/model_tables.py` printed this
+table and the term table from their folders.
 
 | Row | tt | ss_cold | ff_hot | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|
-| ber, one-sided 95% bound | 1.0e-06, 1.0e-06 | 3.1e-03, 7.0e-03 | 6.6e-02, 7.3e-02 | 2.5e-03, 4.2e-03 | 9.8e-02, 1.0e-01 |
-| discard (%) | 12.1, 12.1 | 22.1, 22.8 | 18.2, 18.2 | 32.6, 32.9 | 14.3, 14.3 |
-| uniqueness, inter-die Hamming distance | 0.5000, 0.5001 |  |  |  |  |
-| uniformity, fraction of ones | 0.5090, 0.5454 |  |  |  |  |
-| share of a stage's tf - tr explained, draws | 0.953, 0.960 | 0.972, 0.966 | 0.851, 0.877 | 0.954, 0.965 | 0.820, 0.866 |
-| ring dT correlation with tt, model |  | 0.979, 0.971 | 0.917, 0.908 | 0.966, 0.961 | 0.897, 0.890 |
-| ring dT correlation with tt, draws |  | 0.987, 0.987 | 0.959, 0.978 | 0.979, 0.975 | 0.951, 0.974 |
+| ber, one-sided 95% bound | 1.0e-06, 1.0e-06 | 1.6e-04, 1.4e-04 | 9.5e-03, 7.4e-03 | 4.3e-05, 3.2e-05 | 1.7e-02, 1.7e-02 |
+| discard (%) | 20.6, 20.5 | 23.8, 23.7 | 21.1, 20.9 | 24.2, 24.0 | 20.2, 20.2 |
+| uniqueness, inter-die Hamming distance | 0.4977, 0.5012 |  |  |  |  |
+| uniformity, fraction of ones | 0.5062, 0.5487 |  |  |  |  |
+| share of a stage's tf - tr explained, draws | 0.988, 0.987 | 0.986, 0.984 | 0.988, 0.991 | 0.984, 0.980 | 0.993, 0.991 |
+| ring dT correlation with tt, model |  | 0.987, 0.988 | 0.977, 0.980 | 0.989, 0.990 | 0.981, 0.981 |
+| ring dT correlation with tt, draws |  | 0.992, 0.991 | 0.984, 0.970 | 0.994, 0.995 | 0.984, 0.970 |
 
-At ss_cold_bcs the fit holds and the design misses: the switch's threshold
-carries 19% of a stage's variance. At the ff corners the sensitivities explain
-only 82 to 88% of a stage's variance of tf - tr, so the residual, drawn
-independently at tt and at the corner, pulls the model's ring correlation
-below that of the draws (the cause is not found), and those error rates are
-the model's worst case. Even the draws' correlations, 0.951 to 0.987, fall
-short of the 0.985 that 1e-4 needs at 25% discard (OCPUF architecture,
-section 11). No threshold meets both limits at ff_hot_wcs with the present
-cell (datasheet, figure 5), so the cell's redesign for the worst corner is
-the next piece of work. The model also counts one or two laps fewer than the
-transistors at tt (9 against 11 and 4 against 6 laps, seed 4), which is the
-miss of the agreement and count_bias rows; its cause is not found yet.
+The fit now holds at every corner, with 98 to 99% of a stage's variance
+explained. The error rate meets 1e-4 at tt and ss_cold_bcs and misses at
+ss_cold by less than a factor of two. At the ff corners the ring's
+correlation, 0.977 to 0.981 in the model, falls short of the 0.985 that 1e-4
+needs at 25% discard (OCPUF architecture, section 11). There the load PMOS
+carries 8% of a ring's variance in its threshold and length and the switch
+3 to 4%, and the footer only 0.84 to 0.86. The model also counts one or two laps
+fewer than the transistors at tt (9 against 11 and 4 against 6 laps, seed 4,
+CI run of commit 8ec7bf1), which is the miss of the agreement and count_bias
+rows; its cause is not found yet.
 
 The term table below gives each mismatch term's share of the variance of a
 stage's tf - tr and of a ring's dT (stage / ring) at every corner, sample 1
@@ -224,29 +238,72 @@ every corner are left out.
 
 | Role | Term | tt | ss_cold | ff_hot | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|---|
-| footer | delvto | 0.781 / 0.872 | 0.660 / 0.903 | 0.731 / 0.731 | 0.537 / 0.810 | 0.739 / 0.724 |
-| footer | factuo | 0.006 / 0.007 | 0.003 / 0.004 | 0.010 / 0.011 | 0.003 / 0.005 | 0.008 / 0.009 |
-| footer | w | 0.001 / 0.001 | 0.000 / 0.001 | 0.001 / 0.001 | 0.001 / 0.001 | 0.001 / 0.001 |
-| footer | l | 0.015 / 0.019 | 0.013 / 0.018 | 0.008 / 0.009 | 0.010 / 0.015 | 0.009 / 0.009 |
-| switch | delvto | 0.059 / 0.042 | 0.075 / 0.044 | 0.036 / 0.035 | 0.189 / 0.116 | 0.018 / 0.020 |
-| switch | factuo | 0.001 / 0.001 | 0.001 / 0.000 | 0.001 / 0.001 | 0.003 / 0.002 | 0.001 / 0.001 |
-| switch | l | 0.001 / 0.001 | 0.001 / 0.001 | 0.000 / 0.000 | 0.003 / 0.002 | 0.000 / 0.000 |
-| pmos | delvto | 0.039 / 0.027 | 0.024 / 0.014 | 0.056 / 0.055 | 0.036 / 0.022 | 0.046 / 0.049 |
-| pmos | factuo | 0.002 / 0.001 | 0.001 / 0.000 | 0.004 / 0.004 | 0.001 / 0.001 | 0.003 / 0.003 |
+| footer | delvto | 0.807 / 0.906 | 0.728 / 0.938 | 0.836 / 0.843 | 0.695 / 0.912 | 0.867 / 0.862 |
+| footer | factuo | 0.005 / 0.006 | 0.003 / 0.004 | 0.010 / 0.010 | 0.004 / 0.005 | 0.010 / 0.010 |
+| footer | w | 0.001 / 0.001 | 0.001 / 0.001 | 0.001 / 0.001 | 0.001 / 0.001 | 0.001 / 0.001 |
+| footer | l | 0.013 / 0.016 | 0.015 / 0.019 | 0.007 / 0.007 | 0.014 / 0.018 | 0.010 / 0.010 |
+| switch | delvto | 0.046 / 0.031 | 0.027 / 0.015 | 0.038 / 0.037 | 0.053 / 0.031 | 0.024 / 0.025 |
+| switch | factuo | 0.001 / 0.001 | 0.000 / 0.000 | 0.001 / 0.001 | 0.001 / 0.001 | 0.001 / 0.001 |
+| pmos | delvto | 0.032 / 0.022 | 0.019 / 0.011 | 0.050 / 0.048 | 0.030 / 0.017 | 0.045 / 0.047 |
+| pmos | factuo | 0.001 / 0.001 | 0.001 / 0.000 | 0.004 / 0.004 | 0.001 / 0.001 | 0.003 / 0.003 |
 | pmos | w | 0.001 / 0.000 | 0.000 / 0.000 | 0.001 / 0.001 | 0.001 / 0.000 | 0.001 / 0.001 |
-| pmos | l | 0.007 / 0.005 | 0.000 / 0.000 | 0.032 / 0.032 | 0.001 / 0.001 | 0.025 / 0.026 |
-| leaf_p | delvto | 0.000 / 0.000 | 0.001 / 0.000 | 0.000 / 0.000 | 0.002 / 0.001 | 0.000 / 0.000 |
-| mid_p | delvto | 0.000 / 0.000 | 0.001 / 0.000 | 0.000 / 0.000 | 0.002 / 0.001 | 0.000 / 0.000 |
-| root_p | delvto | 0.000 / 0.000 | 0.001 / 0.000 | 0.000 / 0.000 | 0.002 / 0.001 | 0.000 / 0.000 |
-| previous footer | delvto | 0.052 / in footer | 0.191 / in footer | 0.000 / in footer | 0.171 / in footer | 0.001 / in footer |
-| previous footer | l | 0.002 / in footer | 0.004 / in footer | 0.000 / in footer | 0.003 / in footer | 0.000 / in footer |
-| residual |  | 0.032 / 0.022 | 0.021 / 0.012 | 0.118 / 0.117 | 0.032 / 0.020 | 0.147 / 0.157 |
+| pmos | l | 0.007 / 0.005 | 0.000 / 0.000 | 0.036 / 0.034 | 0.001 / 0.000 | 0.028 / 0.030 |
+| mid_n | delvto | 0.001 / 0.001 | 0.001 / 0.000 | 0.000 / 0.000 | 0.001 / 0.001 | 0.000 / 0.000 |
+| root_n | delvto | 0.001 / 0.001 | 0.003 / 0.001 | 0.000 / 0.000 | 0.003 / 0.002 | 0.000 / 0.000 |
+| previous footer | delvto | 0.068 / in footer | 0.182 / in footer | 0.001 / in footer | 0.172 / in footer | 0.001 / in footer |
+| previous footer | l | 0.001 / in footer | 0.004 / in footer | 0.000 / in footer | 0.003 / in footer | 0.000 / in footer |
+| residual |  | 0.013 / 0.009 | 0.015 / 0.008 | 0.013 / 0.012 | 0.017 / 0.010 | 0.008 / 0.009 |
+
+### 5.1 Redesign for the worst corner
+
+In the CI run of commit 8ec7bf1 the error rate missed at every corner but
+tt, worst at ff_hot_wcs, and the draws' correlation with tt was lowest at
+ss_cold_bcs. Four changes followed, each with its attempts in OCPUF design
+failures. The draws and the stage bench now hold VBN, which 96 footers
+switching in step had moved by 7 mV. The gate tree's PMOS went from 0.5 to
+1.5 um, so that a cold ring node rises through the tree at mid-rail and the
+switch turns on earlier. The drawn array balances its select lines,
+neighbours and ground load over the cell positions. Edge B is released on
+30 fF. The draws' source and the stage bench's widen with tf, and the fitted
+delay table stays causal. The table below gives the error rate and discard
+before (CI run of commit 8ec7bf1) and after (the runs above).
+
+| Corner | ber before | discard before (%) | ber after | discard after (%) |
+|---|---|---|---|---|
+| tt | 1.0e-6, 1.0e-6 | 12.1, 12.1 | 1.0e-6, 1.0e-6 | 20.6, 20.5 |
+| ss_cold | 3.1e-3, 7.0e-3 | 22.1, 22.8 | 1.6e-4, 1.4e-4 | 23.8, 23.7 |
+| ff_hot | 6.6e-2, 7.3e-2 | 18.2, 18.2 | 9.5e-3, 7.4e-3 | 21.1, 20.9 |
+| ss_cold_bcs | 2.5e-3, 4.2e-3 | 32.6, 32.9 | 4.3e-5, 3.2e-5 | 24.2, 24.0 |
+| ff_hot_wcs | 9.8e-2, 1.0e-1 | 14.3, 14.3 | 1.7e-2, 1.7e-2 | 20.2, 20.2 |
+
+The term table of the worst corner, ff_hot_wcs, and of ss_cold_bcs, where the
+tree was aimed, is given below before and after (stage / ring, sample 1).
+The residual of ff_hot_wcs before was mostly the draws' shared bias.
+
+| Role | Term | ff_hot_wcs before | ff_hot_wcs after | ss_cold_bcs before | ss_cold_bcs after |
+|---|---|---|---|---|---|
+| footer | delvto | 0.739 / 0.724 | 0.867 / 0.862 | 0.537 / 0.810 | 0.695 / 0.912 |
+| footer | l | 0.009 / 0.009 | 0.010 / 0.010 | 0.010 / 0.015 | 0.014 / 0.018 |
+| switch | delvto | 0.018 / 0.020 | 0.024 / 0.025 | 0.189 / 0.116 | 0.053 / 0.031 |
+| pmos | delvto | 0.046 / 0.049 | 0.045 / 0.047 | 0.036 / 0.022 | 0.030 / 0.017 |
+| pmos | l | 0.025 / 0.026 | 0.028 / 0.030 | 0.001 / 0.001 | 0.001 / 0.000 |
+| previous footer | delvto | 0.001 / in footer | 0.001 / in footer | 0.171 / in footer | 0.172 / in footer |
+| residual |  | 0.147 / 0.157 | 0.008 / 0.009 | 0.032 / 0.020 | 0.017 / 0.010 |
+
+The release on 30 fF is past the 24 fF at which the first-lap pulses are
+equal at tt (launch skew 0.078 ns), because on the balanced array 24 fF
+left the share of ones at 0.519 and 0.560; the launch skew row stays open
+with it. The ring without mismatch now also collapses at ff_hot, where it
+drifts even with no launch skew, and the balance row still misses at ff_hot
+by a bit-0 alternation from the leaf select lines' coupling to vbn. The next
+levers on the error rate at the ff corners are the load PMOS's area and a
+launch margin that follows tf.
 
 The crossing corners of the specification's ranges are in doc/crossings.rst
-(`make crossings`, commit b871c32, on the extracted array). Startup and the
-gates bench met their rows at both crossings; the launch skew and the share of
-both footers at ff, 125 C and 1.08 V missed theirs, as at the sign-off
-corners, and stand in `signoff/pending`.
+(`make crossings`, commit 50bb1a5, on the extracted array). Startup and the
+gates bench met their rows at both crossings. The launch skew missed at both,
+and the share of both footers and the nominal ring's run at ff, 125 C and
+1.08 V missed theirs, and they stand in `signoff/pending`.
 
 `signoff run --release` was tried once, on a clean clone of commit a46ab7f
 (before the logic bench around the model and the flow were built) with the
@@ -357,6 +414,12 @@ The model bench at one corner (the fit at the corner and at tt, then 3e6
 accepted pairs of die and challenge in build/model/ocpuf_records):
 
     make model layout && signoff sim signoff/ocpuf.toml model --corner ss_cold_bcs
+
+The error rate of such a run with one group of terms scaled (a switch or PMOS
+drawn larger, no residual, another threshold), from its records and fitted
+parameters:
+
+    make model-whatif RUN=<the run's model folder of one sample>
 
 The logic: its Icarus testbenches on the RTL and the gates, and the kit's
 stock OpenROAD flow (about 90 s). The flow's own LVS step fails as installed
