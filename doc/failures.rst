@@ -961,7 +961,7 @@ ran through at ff_hot. Cause not found, and the nominal_no_collapse row
 stays open with this corner added.
 
 At 4.1 um the model's fraction of ones at tt missed its row on the second
-sample, and the balanced array of entry 21 did not move it. The table gives
+sample, and the balanced array of "Systematic dT of the drawn array" did not move it. The table gives
 both samples of the model bench at tt.
 
 ==================================  ==============  ==============

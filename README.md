@@ -121,8 +121,9 @@ commit 50bb1a5, whose fit keeps its delay table causal), the stage rows and
 the free_run rows on commit 50bb1a5 (tt, ss_cold and ff_hot of free_run on
 commit 32546a8, the same circuits), the period at ss_cold with the ring
 bench on commit ad5ad44 (the same array, with edge B on 24 fF), and pex and
-balance in the array's own configuration on the layout of commit 47014ae.
-Those cells give the new figures. Every other cell is still that of the CI
+balance in the array's own configuration on the layout of commit 47014ae,
+and agreement and count_bias from the CI run of commit 4ee6495, whose other
+figures agree with these runs. Those cells give the new figures. Every other cell is still that of the CI
 run of commit 8ec7bf1, and was not run again on the new design before this
 table was written.
 
@@ -142,8 +143,8 @@ table was written.
 | discard (%) (45) | 20.6, 20.5 | 23.8, 23.7 | 21.1, 20.9 | 24.2, 24.0 | 20.2, 20.2 | model | met |
 | uniqueness, inter-die Hamming distance (0.45 to 0.55) | 0.4977, 0.5012 | | | | | model | met |
 | uniformity, fraction of ones (0.45 to 0.55) | 0.506, 0.549 | | | | | model | met |
-| agreement: largest count error (%) (25) | 26.67, 14.29, 21.43, 33.33 | | | | | model and extracted | pending |
-| count_bias: mean signed count error (%), project row (-10 to 10) | -12.26 | | | | | model and extracted | pending |
+| agreement: largest count error (%) (25) | 41.67, 55.56, 42.86, 16.67 | | | | | model and extracted | pending |
+| count_bias: mean signed count error (%), project row (-10 to 10) | +13.69 | | | | | model and extracted | pending |
 | footer_share: own footer, 2 x 60 stage draws (0.8) | 0.809, 0.846 | | | | | schematic stage, extracted node wiring | met |
 | footer_share_both: own and previous footer (0.8) | 0.864, 0.893 | 0.890, 0.905 | 0.824, 0.880 | | | schematic stage, extracted node wiring | met |
 | logic_reset: unknown outputs in Icarus (0) | 0 | | | | | RTL and gates | met |
@@ -224,10 +225,11 @@ ss_cold by less than a factor of two. At the ff corners the ring's
 correlation, 0.977 to 0.981 in the model, falls short of the 0.985 that 1e-4
 needs at 25% discard (OCPUF architecture, section 11). There the load PMOS
 carries 8% of a ring's variance in its threshold and length and the switch
-3 to 4%, and the footer only 0.84 to 0.86. The model also counts one or two laps
-fewer than the transistors at tt (9 against 11 and 4 against 6 laps, seed 4,
-CI run of commit 8ec7bf1), which is the miss of the agreement and count_bias
-rows; its cause is not found yet.
+3 to 4%, and the footer only 0.84 to 0.86. The model now counts more laps than the
+transistors at tt (count_bias +13.69%, CI run of commit 4ee6495), where it
+counted one or two fewer before the redesign (-12.26%, CI run of commit
+8ec7bf1). That is the miss of the agreement and count_bias rows, and its
+cause is not found yet.
 
 The term table below gives each mismatch term's share of the variance of a
 stage's tf - tr and of a ring's dT (stage / ring) at every corner, sample 1
