@@ -36,8 +36,9 @@ HOLD    = 1e-9
 
 # Input pulse, launched from the operating point. A chain's pulse narrows by
 # the stages' tf - tr, and at ss_cold a 12 ns source left one stage's input
-# too short a rest, so its rise came out 1.3 ns early (OCPUF design failures,
-# "The draws' narrowing pulse at ss_cold"). 16 ns is 4.5 tf there.
+# too short a rest, so its rise came out 1.5 ns off the regression (OCPUF
+# design failures, "The draws' narrowing pulse at ss_cold"). 16 ns is 4.5 tf
+# there.
 T_RISE  = 3e-9
 WIDTH   = 16e-9
 EDGE    = 0.5e-9

@@ -153,7 +153,8 @@ def delay_table(gaps, delays, settled, grid):
     Least squares on the knots of grid that lie beyond the smallest gap
     (that gap becomes the first knot), with a light second-difference
     penalty so that a knot without data follows its neighbours. The table
-    is flat below the smallest gap, where every pulse is swallowed.
+    is flat below the smallest gap, where every pulse is swallowed, except
+    where that would put the output edge ahead of the input's previous one.
     """
     grid = np.asarray(grid, dtype=float)
     low = gaps.min()
